@@ -1,0 +1,19 @@
+.subckt cmp_isolation TOPP TOPN CMPP CMPN VCM ISO ISOB RST RSTB VDD VSS
+* ISOLATION
+* joins about 0.3 pF of comparator gates to the 3 pF top plate in under 0.3 ns
+xmisopn TOPP ISO CMPP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmisopp TOPP ISOB CMPP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmisonn TOPN ISO CMPN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmisonp TOPN ISOB CMPN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* RESET TO VCM
+* the buses end a conversion near VCM, so a small gate is enough
+xmrstpn CMPP RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrstpp CMPP RSTB VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrstnn CMPN RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrstnp CMPN RSTB VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated bus routing to three comparators
+cwire_cmpp CMPP VSS 10f
+cwire_cmpn CMPN VSS 10f
+.ends cmp_isolation
