@@ -13,29 +13,29 @@ rinn vinn_s vinn 50
 .tran 50p {2*tconv} 0 50p
 
 * MEASURES, second conversion
-.meas tran res_p1_a find v(xdut.cmpp) at={tconv
-.meas tran res_p1_b find v(xdut.cmpn) at={tconv
+.meas tran res_p1_a find v(xdut.cmpp) at={tconv+9.25n}
+.meas tran res_p1_b find v(xdut.cmpn) at={tconv+9.25n}
 .meas tran res_p1 param='res_p1_a - res_p1_b'
-.meas tran res_p2_a find v(xdut.cmpp) at={tconv
-.meas tran res_p2_b find v(xdut.cmpn) at={tconv
+.meas tran res_p2_a find v(xdut.cmpp) at={tconv+15.25n}
+.meas tran res_p2_b find v(xdut.cmpn) at={tconv+15.25n}
 .meas tran res_p2 param='res_p2_a - res_p2_b'
-.meas tran ref_p1_a find v(xdut.refp) at={tconv
-.meas tran ref_p1_b find v(xdut.refn) at={tconv
+.meas tran ref_p1_a find v(xdut.refp) at={tconv+9.3n}
+.meas tran ref_p1_b find v(xdut.refn) at={tconv+9.3n}
 .meas tran ref_p1 param='ref_p1_a - ref_p1_b'
-.meas tran ref_p2_a find v(xdut.refp) at={tconv
-.meas tran ref_p2_b find v(xdut.refn) at={tconv
+.meas tran ref_p2_a find v(xdut.refp) at={tconv+15.3n}
+.meas tran ref_p2_b find v(xdut.refn) at={tconv+15.3n}
 .meas tran ref_p2 param='ref_p2_a - ref_p2_b'
-.meas tran ref_p3_a find v(xdut.refp) at={tconv
-.meas tran ref_p3_b find v(xdut.refn) at={tconv
+.meas tran ref_p3_a find v(xdut.refp) at={tconv+21.3n}
+.meas tran ref_p3_b find v(xdut.refn) at={tconv+21.3n}
 .meas tran ref_p3 param='ref_p3_a - ref_p3_b'
-.meas tran ref_p4_a find v(xdut.refp) at={tconv
-.meas tran ref_p4_b find v(xdut.refn) at={tconv
+.meas tran ref_p4_a find v(xdut.refp) at={tconv+27.3n}
+.meas tran ref_p4_b find v(xdut.refn) at={tconv+27.3n}
 .meas tran ref_p4 param='ref_p4_a - ref_p4_b'
-.meas tran ref_p1_early_a find v(xdut.refp) at={tconv
-.meas tran ref_p1_early_b find v(xdut.refn) at={tconv
+.meas tran ref_p1_early_a find v(xdut.refp) at={tconv+9.0n}
+.meas tran ref_p1_early_b find v(xdut.refn) at={tconv+9.0n}
 .meas tran ref_p1_early param='ref_p1_early_a - ref_p1_early_b'
-.meas tran q_high find v(q0) at={tconv + 33n}
-.meas tran q_low find v(q3) at={tconv + 33n}
+.meas tran q_high find v(q0) at={tconv+33n}
+.meas tran q_low find v(q3) at={tconv+33n}
 
 .meas tran unit_mv param='1000*(res_p2 - res_p1)/48'
 .meas tran gain_error_pct param='100*(res_p1/(res_p2 - res_p1)*48/(xin - 64) - 1)'
@@ -48,6 +48,5 @@ rinn vinn_s vinn 50
 
 .control
 set num_threads=1
-run
 .endc
 .end

@@ -1,10 +1,12 @@
 .subckt cmp_isolation TOPP TOPN CMPP CMPN VCM ISO ISOB RST RSTB VDD VSS
 * ISOLATION
-* joins about 0.3 pF of comparator gates to the 3 pF top plate in under 0.3 ns
-xmisopn TOPP ISO CMPP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmisopp TOPP ISOB CMPP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmisonn TOPN ISO CMPN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmisonp TOPN ISOB CMPN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The comparators kick their gates by tens of fC when they fire. A switch of
+* about 100 ohm hands that charge to the 3 pF top plate within 20 ps, before
+* the latch has decided.
+xmisopn TOPP ISO CMPP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmisopp TOPP ISOB CMPP VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmisonn TOPN ISO CMPN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmisonp TOPN ISOB CMPN VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * RESET TO VCM
 * the buses end a conversion near VCM, so a small gate is enough

@@ -11,8 +11,8 @@ xor4 P1 P2 P3 P4 VSS VSS VDD VDD clkc_pre sky130_fd_sc_hd__or4_2
 xbclk clkc_pre VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_8
 
 * HAND-OVER
-* Track and hold phases never overlap. Each side starts only once the other's
-* buffered net, the one at the switches, has fallen, plus one buffer of margin.
+* Track and hold never overlap. Each side starts only once the other side's
+* buffered nets, the ones at the switches, have fallen.
 xnsmp p0_n iso_late VSS VSS VDD VDD smp_pre sky130_fd_sc_hd__nor2_2
 xniso P0 smp_late VSS VSS VDD VDD iso_pre sky130_fd_sc_hd__nor2_2
 
@@ -22,8 +22,7 @@ xbsmp smp_n VSS VSS VDD VDD SMP sky130_fd_sc_hd__inv_4
 xbsmpb smp_pre VSS VSS VDD VDD SMPB sky130_fd_sc_hd__inv_4
 xbrst smp_n VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_4
 xbrstb smp_pre VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_4
-xor_smp SMP RST VSS VSS VDD VDD smp_any sky130_fd_sc_hd__or2_1
-xdsmp smp_any VSS VSS VDD VDD smp_late sky130_fd_sc_hd__buf_1
+xor_smp SMP RST VSS VSS VDD VDD smp_late sky130_fd_sc_hd__or2_1
 
 * hold side
 xiiso iso_pre VSS VSS VDD VDD iso_n sky130_fd_sc_hd__inv_2

@@ -1,0 +1,44 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+CHUNK ?= 3
+
+GENERATED = build/cells/sigdac_array.spice build/cells/refdac.spice
+
+.PHONY: all netlists convert test pytest signoff corners crossings clean
+
+all: netlists
+
+# GENERATED ARRAYS
+# The committed copies in cells/ are what the benches simulate; signoff compares them with these.
+netlists: $(GENERATED)
+
+$(GENERATED): sar7/arrays.py
+	$(PYTHON) -m sar7.arrays --out build/cells
+
+cells/sigdac_array.spice cells/refdac.spice: sar7/arrays.py
+	$(PYTHON) -m sar7.arrays --out cells
+
+# MAIN JOB
+convert: netlists
+	$(SIGNOFF) sim signoff/sar7.toml dc_codes64 --corner $(CORNER) --at chunk=$(CHUNK)
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# LONGER SWEEPS, results recorded in doc/
+corners: netlists
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner; done
+
+clean:
+	rm -rf build

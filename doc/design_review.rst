@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand, without simulation, and reported faults with a failing case each. A second reading of the plan later added R1 and R2. The plan carries every fix below. The last column names the bench or test that covers each finding, or the milestone that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Comparator gates, switch junction and wiring on the top plate hold signal charge. With 2 um units the gain rises 2.7 to 4.3 % and input k = 62 reads 126 for 124.
+     - Breaks codes rows
+     - Comparator SIG inputs sit behind isolation switches and are reset to VCM in track. 3 um units. Fixed units F_S = 4 u - Cp_top. Gain budget 0.8 % at every corner.
+     - ``dac_ratio`` (gain_error_pct), ``dc_codes32`` end inputs, gain fit printed by the DC benches
+   * - F2
+     - A 1 ns gap leaves the REF-DAC 32-step at 17.9 of 32 V_u at P1 at ss_cold, so k = 22 reads 41.
+     - Breaks codes_corners
+     - Gap of 2 ns. REF step and B2/A3 drivers settle with a time constant of 0.35 ns or less.
+     - ``dac_ratio`` (ref_p1_settle_pct) at every corner, ``dc_codes32`` at ss_cold
+   * - F3
+     - B2/A3 drivers start 0.24 ns before the bootstrapped switch is off (gain +2.5 %). A REF step during VCM reset moves the late thresholds by 0.64 V_u.
+     - Loses margin
+     - Drivers, isolation switches and REF step turn on only after the bootstrapped, input and reset switches are below threshold, with 100 ps of margin at ss_cold, and the reverse at the start of track.
+     - ``handover`` (hold_gap_ps, track_gap_ps) at every corner
+   * - F4
+     - A slow CMP_MID sets both DREG1 and DREG2. The small group moves by zero but the code counts q1 = 2, so x = 64 reads 80.
+     - Breaks metastable_code
+     - NCE flagged whenever DREG1 equals DREG2, both clear or both set.
+     - ``tests/test_codes.py`` (both-set and both-clear in every cycle), ``forced_nce``; encoder bench in milestone 3
+   * - F5
+     - Cycle 3 has no redundancy. A 10 % REF-DAC ratio error costs 0.4 LSB there and 1.2 dB of SNDR.
+     - Loses margin
+     - Corrected absorbed errors (10, 2, 0, 0 LSB). REF-DAC ratio within 3 % of V_u at every corner.
+     - ``dac_ratio`` (ref_ratio_p1_pct to ref_ratio_p4_pct) at every corner; model SNDR in milestone 3
+   * - F6
+     - Inputs at code centres hide every error below half an LSB, so a converter with 7.3 mV offsets still reads every code right.
+     - Rows cannot fail
+     - Inputs x_k = 0.5 + 127 k / 63, ideal floor(x_k), the 32-input set every even k.
+     - ``tests/test_inputs.py``, ``dc_codes64``, ``dc_codes32``
+   * - F7
+     - At the P1 step only two of the four input devices of CMP_HIGH and CMP_LOW conduct, so their offset there reads low against P3 and P4.
+     - Rows can pass falsely
+     - Offsets measured at the P1 and at the P4 step, referred to the comparator's own SIG inputs.
+     - ``comparator_offset``, 30 samples at tt
+   * - F8
+     - 0.2 mV resolves well inside the 3 ns phase, so the metastable row never reaches the NCE path.
+     - Row met by construction
+     - Row kept as worded, threshold bisected on the converter's own netlist. A case of our own forces CMP_MID undecided in each of P1 to P4.
+     - ``metastable`` at every corner, ``forced_nce``
+   * - F9
+     - lvt pairs of 7.5 um2 use up the 4 mV offset target alone, so a true 5 mV part reads above 6 mV with 17 % probability over 30 samples.
+     - Offset rows fail on plausible seeds
+     - lvt input pairs of at least 11 um2 a gate, latch at most 2 mV referred.
+     - ``comparator_offset``, ``comparator_decision`` at ss_cold
+   * - F10
+     - 330 devices at 1,500 to 3,300 points a conversion make dc_codes64 9 to 18 minutes in one run.
+     - CI misses 30 minutes
+     - DC sets split into chunks of eight inputs, model agreement inside dc_codes32, offset bisection inside one deck, steps capped at 50 ps.
+     - Run times recorded in the README
+   * - F11
+     - With offsets acting in cycles 3 and 4, 17 to 21 % of 6 mV offset draws fall below 39 dB.
+     - Loses margin
+     - Model sndr_db is the median of 64 fixed-seed draws, tenth percentile printed beside it.
+     - Model bench, milestone 3
+   * - R1
+     - The model has no sampler, so a near-Nyquist sine scores like a slow one. B2/A3 input switches with 2 ns of signal-dependent lag would cost over 1 dB that no DC row sees.
+     - Loses margin
+     - The sampler is benched with a near-Nyquist input, and its signal-dependent error goes into the model.
+     - ``sampler_nyquist`` (bootstrapped switch alone); whole sampler with B2/A3 switches and the model in milestone 3
+   * - R2
+     - Taking the larger of the P1 and P4 offsets in each sample before the sigma reads 0.6 of the true sigma, so a 9 mV comparator passes.
+     - Rows pass falsely
+     - Signed offsets printed one figure per REF step. The locked figure is the P4 offset, and project rows hold the P1 offset to the same 6 mV sigma.
+     - ``comparator_offset``
