@@ -13,27 +13,28 @@ rinn vinn_s vinn 50
 .tran 50p {2*tconv} 0 50p
 
 * MEASURES, second conversion
+* REF levels are read at the end of each phase, and the 32-step also at the P1 edge
 .meas tran res_p1_a find v(xdut.cmpp) at={tconv+9.25n}
 .meas tran res_p1_b find v(xdut.cmpn) at={tconv+9.25n}
 .meas tran res_p1 param='res_p1_a - res_p1_b'
 .meas tran res_p2_a find v(xdut.cmpp) at={tconv+15.25n}
 .meas tran res_p2_b find v(xdut.cmpn) at={tconv+15.25n}
 .meas tran res_p2 param='res_p2_a - res_p2_b'
-.meas tran ref_p1_a find v(xdut.refp) at={tconv+9.3n}
-.meas tran ref_p1_b find v(xdut.refn) at={tconv+9.3n}
+.meas tran ref_p1_a find v(xdut.refp) at={tconv+12.2n}
+.meas tran ref_p1_b find v(xdut.refn) at={tconv+12.2n}
 .meas tran ref_p1 param='ref_p1_a - ref_p1_b'
-.meas tran ref_p2_a find v(xdut.refp) at={tconv+15.3n}
-.meas tran ref_p2_b find v(xdut.refn) at={tconv+15.3n}
+.meas tran ref_p2_a find v(xdut.refp) at={tconv+18.2n}
+.meas tran ref_p2_b find v(xdut.refn) at={tconv+18.2n}
 .meas tran ref_p2 param='ref_p2_a - ref_p2_b'
-.meas tran ref_p3_a find v(xdut.refp) at={tconv+21.3n}
-.meas tran ref_p3_b find v(xdut.refn) at={tconv+21.3n}
+.meas tran ref_p3_a find v(xdut.refp) at={tconv+24.2n}
+.meas tran ref_p3_b find v(xdut.refn) at={tconv+24.2n}
 .meas tran ref_p3 param='ref_p3_a - ref_p3_b'
-.meas tran ref_p4_a find v(xdut.refp) at={tconv+27.3n}
-.meas tran ref_p4_b find v(xdut.refn) at={tconv+27.3n}
+.meas tran ref_p4_a find v(xdut.refp) at={tconv+30.2n}
+.meas tran ref_p4_b find v(xdut.refn) at={tconv+30.2n}
 .meas tran ref_p4 param='ref_p4_a - ref_p4_b'
-.meas tran ref_p1_early_a find v(xdut.refp) at={tconv+9.0n}
-.meas tran ref_p1_early_b find v(xdut.refn) at={tconv+9.0n}
-.meas tran ref_p1_early param='ref_p1_early_a - ref_p1_early_b'
+.meas tran ref_p1_edge_a find v(xdut.refp) at={tconv+9.33n}
+.meas tran ref_p1_edge_b find v(xdut.refn) at={tconv+9.33n}
+.meas tran ref_p1_edge param='ref_p1_edge_a - ref_p1_edge_b'
 .meas tran q_high find v(q0) at={tconv+33n}
 .meas tran q_low find v(q3) at={tconv+33n}
 
@@ -43,7 +44,7 @@ rinn vinn_s vinn 50
 .meas tran ref_ratio_p2_pct param='100*(ref_p2*48/(12*(res_p2 - res_p1)) - 1)'
 .meas tran ref_ratio_p3_pct param='100*(ref_p3*48/(4*(res_p2 - res_p1)) - 1)'
 .meas tran ref_ratio_p4_pct param='100*(ref_p4*48/(res_p2 - res_p1) - 1)'
-.meas tran ref_p1_settle_pct param='100*(ref_p1_early/ref_p1 - 1)'
+.meas tran ref_p1_settle_pct param='100*(ref_p1_edge/ref_p1 - 1)'
 .meas tran cycle1_big_up param='(q_low > vdd/2) && (q_high < vdd/2)'
 
 .control

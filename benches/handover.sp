@@ -21,8 +21,9 @@ bgate_p gate_over_vin 0 v=v(xdut.xbsp.g)-v(vinp)
 .meas tran on_iso when v(xdut.iso)=0.4 rise=1 from={tconv+7n}
 .meas tran on_isob when v(xdut.isob)={vdd-0.4} fall=1 from={tconv+7n}
 .meas tran on_step when v(xdut.s20)=0.4 rise=1 from={tconv+7n}
+.meas tran on_stepb when v(xdut.s20b)={vref-0.4} fall=1 from={tconv+7n}
 .meas tran last_off param='max(max(max(off_boot, off_smp), max(off_smpb, off_rst)), off_rstb)'
-.meas tran first_on param='min(min(on_iso, on_isob), on_step)'
+.meas tran first_on param='min(min(on_iso, on_isob), min(on_step, on_stepb))'
 .meas tran hold_gap_ps param='1e12*(first_on - last_off)'
 .meas tran hold_start_ps param='1e12*(first_on - tconv - 7.33n)'
 

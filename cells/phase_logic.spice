@@ -1,4 +1,4 @@
-.subckt phase_logic P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB EN1 EN2 EN3 EN4 S20 S8 S3 S1 VDD VSS
+.subckt phase_logic P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB EN1 EN2 EN3 EN4 S20 S20B S8 S8B S3 S3B S1 S1B VDD VSS
 * INPUT BUFFERS
 xbp0 P0 VSS VSS VDD VDD p0_n sky130_fd_sc_hd__inv_2
 xbp1 P1 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__buf_2
@@ -14,7 +14,7 @@ xbclk clkc_pre VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_8
 * Track and hold never overlap. Each side starts only once the other side's
 * buffered nets, the ones at the switches, have fallen.
 xnsmp p0_n iso_late VSS VSS VDD VDD smp_pre sky130_fd_sc_hd__nor2_2
-xniso P0 smp_late VSS VSS VDD VDD iso_pre sky130_fd_sc_hd__nor2_2
+xniso P0 SMP RST VSS VSS VDD VDD iso_pre sky130_fd_sc_hd__nor3_2
 
 * track side
 xismp smp_pre VSS VSS VDD VDD smp_n sky130_fd_sc_hd__inv_2
@@ -22,7 +22,6 @@ xbsmp smp_n VSS VSS VDD VDD SMP sky130_fd_sc_hd__inv_4
 xbsmpb smp_pre VSS VSS VDD VDD SMPB sky130_fd_sc_hd__inv_4
 xbrst smp_n VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_4
 xbrstb smp_pre VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_4
-xor_smp SMP RST VSS VSS VDD VDD smp_late sky130_fd_sc_hd__or2_1
 
 * hold side
 xiiso iso_pre VSS VSS VDD VDD iso_n sky130_fd_sc_hd__inv_2
@@ -33,17 +32,29 @@ xdiso ISO VSS VSS VDD VDD iso_late sky130_fd_sc_hd__buf_1
 * REF-DAC STEPS
 * Each group steps back when its phase ends. A set-only register remembers
 * that the phase has begun, so the level alone tells "before" from "after".
+* The steps start from iso_n, two gates after the hand-over, because at
+* ss_cold the 32-step has under 1 ns to settle before P1.
 xdone1 EN1 VDD RSTB done1 VDD VSS dreg
 xdone2 EN2 VDD RSTB done2 VDD VSS dreg
 xdone3 EN3 VDD RSTB done3 VDD VSS dreg
-xi1 EN1 VSS VSS VDD VDD en1_n sky130_fd_sc_hd__inv_1
-xi2 EN2 VSS VSS VDD VDD en2_n sky130_fd_sc_hd__inv_1
-xi3 EN3 VSS VSS VDD VDD en3_n sky130_fd_sc_hd__inv_1
-xk1 done1 en1_n VSS VSS VDD VDD keep20 sky130_fd_sc_hd__nand2_1
-xk2 done2 en2_n VSS VSS VDD VDD keep8 sky130_fd_sc_hd__nand2_1
-xk3 done3 en3_n VSS VSS VDD VDD keep3 sky130_fd_sc_hd__nand2_1
-xs20 ISO keep20 VSS VSS VDD VDD S20 sky130_fd_sc_hd__and2_2
-xs8 ISO keep8 VSS VSS VDD VDD S8 sky130_fd_sc_hd__and2_2
-xs3 ISO keep3 VSS VSS VDD VDD S3 sky130_fd_sc_hd__and2_2
-xs1 ISO VSS VSS VDD VDD S1 sky130_fd_sc_hd__buf_2
+xd1 done1 VSS VSS VDD VDD done1_n sky130_fd_sc_hd__inv_1
+xd2 done2 VSS VSS VDD VDD done2_n sky130_fd_sc_hd__inv_1
+xd3 done3 VSS VSS VDD VDD done3_n sky130_fd_sc_hd__inv_1
+xe1 done1_n EN1 VSS VSS VDD VDD stop20 sky130_fd_sc_hd__nor2_1
+xe2 done2_n EN2 VSS VSS VDD VDD stop8 sky130_fd_sc_hd__nor2_1
+xe3 done3_n EN3 VSS VSS VDD VDD stop3 sky130_fd_sc_hd__nor2_1
+xs20 iso_n stop20 VSS VSS VDD VDD step20 sky130_fd_sc_hd__nor2_2
+xs8 iso_n stop8 VSS VSS VDD VDD step8 sky130_fd_sc_hd__nor2_2
+xs3 iso_n stop3 VSS VSS VDD VDD step3 sky130_fd_sc_hd__nor2_2
+
+* step drivers
+* The inverted side drives the REFP pull-ups, which are the slow edge, so it has one stage fewer.
+xb20 step20 VSS VSS VDD VDD S20 sky130_fd_sc_hd__buf_8
+xb20b step20 VSS VSS VDD VDD S20B sky130_fd_sc_hd__inv_8
+xb8 step8 VSS VSS VDD VDD S8 sky130_fd_sc_hd__buf_4
+xb8b step8 VSS VSS VDD VDD S8B sky130_fd_sc_hd__inv_4
+xb3 step3 VSS VSS VDD VDD S3 sky130_fd_sc_hd__buf_2
+xb3b step3 VSS VSS VDD VDD S3B sky130_fd_sc_hd__inv_2
+xb1 iso_n VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_2
+xb1b iso_pre VSS VSS VDD VDD S1B sky130_fd_sc_hd__inv_2
 .ends phase_logic

@@ -18,7 +18,7 @@ xdac TOPP TOPN VINP VINN SMP SMPB ISO ISOB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11
 xiso TOPP TOPN CMPP CMPN VCM ISO ISOB RST RSTB VDD VSS cmp_isolation
 
 * REFERENCES
-xref REFP REFN VCM RST RSTB S20 S8 S3 S1 VREF VDD VSS refdac
+xref REFP REFN VCM RST RSTB S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS refdac
 xvcm VREF VCM VSS vcm_divider
 
 * COMPARATORS
@@ -58,7 +58,7 @@ xdummy_h4 high_n EN4 RSTB unused_h4 VDD VSS dreg
 xdummy_l4 low_p EN4 RSTB unused_l4 VDD VSS dreg
 
 * TIMING
-xpl P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB EN1 EN2 EN3 EN4 S20 S8 S3 S1 VDD VSS phase_logic
+xpl P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB EN1 EN2 EN3 EN4 S20 S20B S8 S8B S3 S3B S1 S1B VDD VSS phase_logic
 
 * SUPPLY DECOUPLING
 * 20 pF on VREF keeps a 48-unit move under 1 % of droop
