@@ -1,0 +1,133 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from make_cases import NAMES, run_columns, wrdata_text
+from reference import ideal_registers
+
+CASES = Path(__file__).parent / "cases"
+
+VDD = 1.8
+VREF = 1.2
+LSB_MV = 2 * VREF / 128 * 1000
+THRESHOLD_MV = 0.1234
+BISECTION_NAMES = ["row", "offset_lsb", "input_mv", "q1_v", "q2_v", "vdd_v"]
+INPUT_NAMES = ["v(vref_src)", "v(vinp_s)", "v(vinn_s)"]
+
+
+# METASTABLE RUN FOLDERS
+
+def bisection_columns(threshold_mv, steps=14):
+    low, high = -LSB_MV, LSB_MV
+    rows = []
+    for step in range(steps):
+        middle = (low + high) / 2
+        above = middle > threshold_mv
+        rows.append((step, middle / LSB_MV, middle, VDD * above, VDD * (not above), VDD))
+        if above:
+            high = middle
+        else:
+            low = middle
+    return {name: np.array(values, dtype=float) for name, values in zip(BISECTION_NAMES, zip(*rows))}
+
+
+def with_inputs(columns, input_mv):
+    count = len(columns["time"])
+    vin = np.interp(columns["time"], [time for time, _ in input_mv], [value / 1000 for _, value in input_mv])
+    columns["v(vref_src)"] = np.full(count, VREF)
+    columns["v(vinp_s)"] = VREF / 2 + vin / 2
+    columns["v(vinn_s)"] = VREF / 2 - vin / 2
+    return columns
+
+
+# Codes are given as the x whose ideal registers the converter returns.
+def codes_text(input_mv, register_positions):
+    conversions = [[bit * VDD for bit in ideal_registers(x)] for x in register_positions]
+    columns = with_inputs(run_columns(conversions, VDD, p0_high_at_start=True), [(0, input_mv)])
+    return wrdata_text(columns, NAMES + INPUT_NAMES)
+
+
+def metastable_folder(plus_code, minus_code, bisection=None, plus_shift_mv=0.2, minus_conversions=2):
+    bisection = bisection_columns(THRESHOLD_MV) if bisection is None else bisection
+    return {
+        "bisection.dat": wrdata_text(bisection, BISECTION_NAMES),
+        "codes_plus.dat": codes_text(THRESHOLD_MV + plus_shift_mv, [64.5, plus_code + 0.5]),
+        "codes_minus.dat": codes_text(THRESHOLD_MV - 0.2, [64.5] * (minus_conversions - 1) + [minus_code + 0.5]),
+    }
+
+
+def metastable_cases():
+    # +0.2 mV is x = 64.017 (ideal 64), -0.2 mV is x = 63.996 (ideal 63)
+    disordered = bisection_columns(THRESHOLD_MV)
+    disordered["q1_v"][3] = VDD - disordered["q1_v"][3]
+    no_flip = bisection_columns(-30.0)
+
+    folders = {
+        "metastable_minus_worst": metastable_folder(64, 61),
+        "metastable_plus_worst": metastable_folder(65, 63),
+        "metastable_no_flip": metastable_folder(64, 63, no_flip),
+        "metastable_disordered": metastable_folder(64, 63, disordered),
+        "metastable_wide": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, steps=8)),
+        "metastable_off_threshold": metastable_folder(64, 63, plus_shift_mv=0.4),
+        "metastable_one_conversion": metastable_folder(64, 63, minus_conversions=1),
+    }
+    truncated = dict(folders["metastable_minus_worst"])
+    lines = truncated["codes_minus.dat"].splitlines(keepends=True)
+    truncated["codes_minus.dat"] = "".join(lines[:-1]) + lines[-1][:80]
+    folders["metastable_truncated"] = truncated
+    missing = dict(folders["metastable_minus_worst"])
+    del missing["codes_minus.dat"]
+    folders["metastable_no_minus"] = missing
+    return folders
+
+
+# FORCED NCE RUNS
+
+FORCED_POSITIONS = [64.5, 80.5, 86.5, 76.5]
+
+
+def forced_registers(x, cycle):
+    registers = ideal_registers(x)
+    registers[4 * (cycle - 1) + 1] = 0
+    registers[4 * (cycle - 1) + 2] = 0
+    return registers
+
+
+# Each input is held from 12.5 ns into the conversion before, as the bench does.
+def forced_text(positions, register_sets, names=NAMES + INPUT_NAMES):
+    conversions = [[bit * VDD for bit in registers] for registers in register_sets]
+    columns = run_columns(conversions, VDD, p0_high_at_start=True)
+    points = []
+    for number, x in enumerate(positions):
+        start = 0 if number == 0 else (number - 1) * 33.33e-9 + 12.5e-9
+        points += [(start, (x - 64) * LSB_MV), (number * 33.33e-9 + 12e-9, (x - 64) * LSB_MV)]
+    return wrdata_text(with_inputs(columns, points), names)
+
+
+def forced_cases():
+    registers = [ideal_registers(64.5)] + [forced_registers(x, cycle) for cycle, x in enumerate(FORCED_POSITIONS, 1)]
+    # codes 64, 80, 86, 76 against inputs whose ideal codes are 64, 79, 88, 76
+    positions = [64.5, 64.5, 79.7, 88.2, 76.5]
+    missed = list(registers)
+    missed[3] = ideal_registers(86.5)
+    return {
+        "forced_nce.txt": forced_text(positions, registers),
+        "forced_nce_missed.txt": forced_text([64.5] + FORCED_POSITIONS, missed),
+        "forced_nce_short.txt": forced_text([64.5] + FORCED_POSITIONS[:3], registers[:4]),
+        "forced_nce_no_input.txt": forced_text([64.5] + FORCED_POSITIONS, registers, NAMES + ["v(vref_src)"]),
+    }
+
+
+def main(directory=CASES):
+    directory = Path(directory)
+    for folder, files in metastable_cases().items():
+        (directory / folder).mkdir(parents=True, exist_ok=True)
+        for name, text in files.items():
+            (directory / folder / name).write_text(text)
+    for name, text in forced_cases().items():
+        (directory / name).write_text(text)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
