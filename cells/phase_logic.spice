@@ -13,8 +13,13 @@ xbclk clkc_pre VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_8
 * HAND-OVER
 * Track and hold never overlap. Each side starts only once the other side's
 * buffered nets, the ones at the switches, have fallen.
-xnsmp p0_n iso_late VSS VSS VDD VDD smp_pre sky130_fd_sc_hd__nor2_2
-xniso P0 SMP RST VSS VSS VDD VDD iso_pre sky130_fd_sc_hd__nor3_2
+* SMP and RST come from equal buffers, so SMP alone is sensed for the hold
+* side. Track waits for ISO and ISOB both, through two extra gates, because
+* it has time to spare. The hand-over bench measures every net.
+xnsmp p0_n iso_any VSS VSS VDD VDD smp_pre sky130_fd_sc_hd__nor2_2
+xsisob ISOB VSS VSS VDD VDD isob_n sky130_fd_sc_hd__inv_1
+xsiso ISO isob_n VSS VSS VDD VDD iso_any sky130_fd_sc_hd__or2_1
+xniso P0 SMP VSS VSS VDD VDD iso_pre sky130_fd_sc_hd__nor2_2
 
 * track side
 xismp smp_pre VSS VSS VDD VDD smp_n sky130_fd_sc_hd__inv_2
@@ -24,10 +29,10 @@ xbrst smp_n VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_4
 xbrstb smp_pre VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_4
 
 * hold side
-xiiso iso_pre VSS VSS VDD VDD iso_n sky130_fd_sc_hd__inv_2
-xbiso iso_n VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_4
-xbisob iso_pre VSS VSS VDD VDD ISOB sky130_fd_sc_hd__inv_4
-xdiso ISO VSS VSS VDD VDD iso_late sky130_fd_sc_hd__buf_1
+xiiso iso_pre VSS VSS VDD VDD iso_n sky130_fd_sc_hd__inv_4
+* ISOB carries about 0.5 pF of switch and enable gates
+xbiso iso_n VSS VSS VDD VDD ISO sky130_fd_sc_hd__inv_8
+xbisob iso_pre VSS VSS VDD VDD ISOB sky130_fd_sc_hd__inv_8
 
 * REF-DAC STEPS
 * Each group steps back when its phase ends. A set-only register remembers
@@ -55,6 +60,6 @@ xb8 step8 VSS VSS VDD VDD S8 sky130_fd_sc_hd__buf_4
 xb8b step8 VSS VSS VDD VDD S8B sky130_fd_sc_hd__inv_4
 xb3 step3 VSS VSS VDD VDD S3 sky130_fd_sc_hd__buf_2
 xb3b step3 VSS VSS VDD VDD S3B sky130_fd_sc_hd__inv_2
-xb1 iso_n VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_2
-xb1b iso_pre VSS VSS VDD VDD S1B sky130_fd_sc_hd__inv_2
+xb1 iso_n VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_4
+xb1b iso_pre VSS VSS VDD VDD S1B sky130_fd_sc_hd__inv_4
 .ends phase_logic

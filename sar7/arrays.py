@@ -111,10 +111,14 @@ def tristate(name, out, inp, units):
 
 
 def input_switch(name, bottom, vin, units):
-    """Transmission gate that holds the bottom plate on the input in track."""
+    """Transmission gate that holds the bottom plate on the input in track.
+
+    Low-threshold devices keep it conducting across the whole input range at
+    1.62 V, where a regular pair is nearly off around 0.9 V.
+    """
     wn = max(0.42, round(0.17 * units, 2))
-    return [mos(f"{name}n", bottom, "SMP", vin, "VSS", "nfet_01v8", wn),
-            mos(f"{name}p", bottom, "SMPB", vin, "VDD", "pfet_01v8", round(2 * wn, 2))]
+    return [mos(f"{name}n", bottom, "SMP", vin, "VSS", "nfet_01v8_lvt", wn),
+            mos(f"{name}p", bottom, "SMPB", vin, "VDD", "pfet_01v8_lvt", round(3 * wn, 2), 0.35)]
 
 
 def sig_controls(cycle):
