@@ -11,15 +11,13 @@ xor4 P1 P2 P3 P4 VSS VSS VDD VDD clkc_pre sky130_fd_sc_hd__or4_2
 xbclk clkc_pre VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_8
 
 * HAND-OVER
-* Track and hold never overlap. Each side starts only once the other side's
-* buffered nets, the ones at the switches, have fallen.
 * SMP and RST come from equal buffers, so SMP alone is sensed for the hold
 * side. Track waits for ISO and ISOB both, through two extra gates, because
 * it has time to spare. The hand-over bench measures every net.
 xnsmp p0_n iso_any VSS VSS VDD VDD smp_pre sky130_fd_sc_hd__nor2_2
 xsisob ISOB VSS VSS VDD VDD isob_n sky130_fd_sc_hd__inv_1
 xsiso ISO isob_n VSS VSS VDD VDD iso_any sky130_fd_sc_hd__or2_1
-xniso P0 SMP VSS VSS VDD VDD iso_pre sky130_fd_sc_hd__nor2_2
+xniso P0 SMP VSS VSS VDD VDD iso_pre sky130_fd_sc_hd__nor2_4
 
 * track side
 xismp smp_pre VSS VSS VDD VDD smp_n sky130_fd_sc_hd__inv_2
@@ -37,29 +35,23 @@ xbisob iso_pre VSS VSS VDD VDD ISOB sky130_fd_sc_hd__inv_8
 * REF-DAC STEPS
 * Each group steps back when its phase ends. A set-only register remembers
 * that the phase has begun, so the level alone tells "before" from "after".
-* The steps start from iso_n, two gates after the hand-over, because at
-* ss_cold the 32-step has under 1 ns to settle before P1.
+* The inverted steps drive the REFP pull-ups, the slow edge, one gate after
+* iso_pre, because at ss_cold the 32-step has under 1 ns to settle before P1.
 xdone1 EN1 VDD RSTB done1 VDD VSS dreg
 xdone2 EN2 VDD RSTB done2 VDD VSS dreg
 xdone3 EN3 VDD RSTB done3 VDD VSS dreg
-xd1 done1 VSS VSS VDD VDD done1_n sky130_fd_sc_hd__inv_1
-xd2 done2 VSS VSS VDD VDD done2_n sky130_fd_sc_hd__inv_1
-xd3 done3 VSS VSS VDD VDD done3_n sky130_fd_sc_hd__inv_1
-xe1 done1_n EN1 VSS VSS VDD VDD stop20 sky130_fd_sc_hd__nor2_1
-xe2 done2_n EN2 VSS VSS VDD VDD stop8 sky130_fd_sc_hd__nor2_1
-xe3 done3_n EN3 VSS VSS VDD VDD stop3 sky130_fd_sc_hd__nor2_1
-xs20 iso_n stop20 VSS VSS VDD VDD step20 sky130_fd_sc_hd__nor2_2
-xs8 iso_n stop8 VSS VSS VDD VDD step8 sky130_fd_sc_hd__nor2_2
-xs3 iso_n stop3 VSS VSS VDD VDD step3 sky130_fd_sc_hd__nor2_2
-
-* step drivers
-* The inverted side drives the REFP pull-ups, which are the slow edge, so it has one stage fewer.
-xb20 step20 VSS VSS VDD VDD S20 sky130_fd_sc_hd__buf_8
-xb20b step20 VSS VSS VDD VDD S20B sky130_fd_sc_hd__inv_8
-xb8 step8 VSS VSS VDD VDD S8 sky130_fd_sc_hd__buf_4
-xb8b step8 VSS VSS VDD VDD S8B sky130_fd_sc_hd__inv_4
-xb3 step3 VSS VSS VDD VDD S3 sky130_fd_sc_hd__buf_2
-xb3b step3 VSS VSS VDD VDD S3B sky130_fd_sc_hd__inv_2
-xb1 iso_n VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_4
-xb1b iso_pre VSS VSS VDD VDD S1B sky130_fd_sc_hd__inv_4
+xi1 EN1 VSS VSS VDD VDD en1_n sky130_fd_sc_hd__inv_1
+xi2 EN2 VSS VSS VDD VDD en2_n sky130_fd_sc_hd__inv_1
+xi3 EN3 VSS VSS VDD VDD en3_n sky130_fd_sc_hd__inv_1
+xk1 done1 en1_n VSS VSS VDD VDD keep20 sky130_fd_sc_hd__nand2_1
+xk2 done2 en2_n VSS VSS VDD VDD keep8 sky130_fd_sc_hd__nand2_1
+xk3 done3 en3_n VSS VSS VDD VDD keep3 sky130_fd_sc_hd__nand2_1
+xs20b iso_pre keep20 VSS VSS VDD VDD S20B sky130_fd_sc_hd__nand2_4
+xs8b iso_pre keep8 VSS VSS VDD VDD S8B sky130_fd_sc_hd__nand2_2
+xs3b iso_pre keep3 VSS VSS VDD VDD S3B sky130_fd_sc_hd__nand2_1
+xs20 S20B VSS VSS VDD VDD S20 sky130_fd_sc_hd__inv_8
+xs8 S8B VSS VSS VDD VDD S8 sky130_fd_sc_hd__inv_4
+xs3 S3B VSS VSS VDD VDD S3 sky130_fd_sc_hd__inv_2
+xs1 iso_n VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_4
+xs1b iso_pre VSS VSS VDD VDD S1B sky130_fd_sc_hd__inv_4
 .ends phase_logic
