@@ -3,49 +3,74 @@
 .include "sar7_harness.inc"
 
 * INPUT
-* x = 4 sits 60 LSB below mid-scale, so cycle 1 always moves the big group up by 48 units
-.param xin=4
-vinp_src vinp_s 0 {vref/2 + (xin - 64)*vref/128}
-vinn_src vinn_s 0 {vref/2 - (xin - 64)*vref/128}
+* x = 44 in conversion 1 and x = 84 in conversion 2 keep the buses within
+* 0.2 V of VCM, where the comparator gates on them are nearly linear.
+.param xlow=44 xhigh=84
+.func vdiff(x) {(x - 64)*vref/64}
+vinp_src vinp_s 0 pwl(0 {vref/2 + vdiff(xlow)/2} {tconv+12n} {vref/2 + vdiff(xlow)/2} {tconv+13n} {vref/2 + vdiff(xhigh)/2})
+vinn_src vinn_s 0 pwl(0 {vref/2 - vdiff(xlow)/2} {tconv+12n} {vref/2 - vdiff(xlow)/2} {tconv+13n} {vref/2 - vdiff(xhigh)/2})
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-.tran 50p {2*tconv} 0 50p
+.tran 50p {3*tconv} 0 50p
 
-* MEASURES, second conversion
-* REF levels are read at the end of each phase, and the 32-step also at the P1 edge
-.meas tran res_p1_a find v(xdut.cmpp) at={tconv+9.25n}
-.meas tran res_p1_b find v(xdut.cmpn) at={tconv+9.25n}
-.meas tran res_p1 param='res_p1_a - res_p1_b'
-.meas tran res_p2_a find v(xdut.cmpp) at={tconv+15.25n}
-.meas tran res_p2_b find v(xdut.cmpn) at={tconv+15.25n}
-.meas tran res_p2 param='res_p2_a - res_p2_b'
+* RESIDUES
+* before P2 and P3 of conversions 1 and 2. At ss_cold the residue is still
+* moving at P1, so the sampled value is read after the cycle-1 move.
+.meas tran low_p2_a find v(xdut.cmpp) at={tconv+15.25n}
+.meas tran low_p2_b find v(xdut.cmpn) at={tconv+15.25n}
+.meas tran low_p3_a find v(xdut.cmpp) at={tconv+21.25n}
+.meas tran low_p3_b find v(xdut.cmpn) at={tconv+21.25n}
+.meas tran high_p2_a find v(xdut.cmpp) at={2*tconv+15.25n}
+.meas tran high_p2_b find v(xdut.cmpn) at={2*tconv+15.25n}
+.meas tran high_p3_a find v(xdut.cmpp) at={2*tconv+21.25n}
+.meas tran high_p3_b find v(xdut.cmpn) at={2*tconv+21.25n}
+.meas tran low_p2 param='low_p2_a - low_p2_b'
+.meas tran low_p3 param='low_p3_a - low_p3_b'
+.meas tran high_p2 param='high_p2_a - high_p2_b'
+.meas tran high_p3 param='high_p3_a - high_p3_b'
+
+* REF-DAC LEVELS
+* at the end of each phase of conversion 1, and the 32-step also at the P1 edge
 .meas tran ref_p1_a find v(xdut.refp) at={tconv+12.2n}
 .meas tran ref_p1_b find v(xdut.refn) at={tconv+12.2n}
-.meas tran ref_p1 param='ref_p1_a - ref_p1_b'
 .meas tran ref_p2_a find v(xdut.refp) at={tconv+18.2n}
 .meas tran ref_p2_b find v(xdut.refn) at={tconv+18.2n}
-.meas tran ref_p2 param='ref_p2_a - ref_p2_b'
 .meas tran ref_p3_a find v(xdut.refp) at={tconv+24.2n}
 .meas tran ref_p3_b find v(xdut.refn) at={tconv+24.2n}
-.meas tran ref_p3 param='ref_p3_a - ref_p3_b'
 .meas tran ref_p4_a find v(xdut.refp) at={tconv+30.2n}
 .meas tran ref_p4_b find v(xdut.refn) at={tconv+30.2n}
+.meas tran ref_edge_a find v(xdut.refp) at={tconv+9.33n}
+.meas tran ref_edge_b find v(xdut.refn) at={tconv+9.33n}
+.meas tran ref_p1 param='ref_p1_a - ref_p1_b'
+.meas tran ref_p2 param='ref_p2_a - ref_p2_b'
+.meas tran ref_p3 param='ref_p3_a - ref_p3_b'
 .meas tran ref_p4 param='ref_p4_a - ref_p4_b'
-.meas tran ref_p1_edge_a find v(xdut.refp) at={tconv+9.33n}
-.meas tran ref_p1_edge_b find v(xdut.refn) at={tconv+9.33n}
-.meas tran ref_p1_edge param='ref_p1_edge_a - ref_p1_edge_b'
-.meas tran q_high find v(q0) at={tconv+33n}
-.meas tran q_low find v(q3) at={tconv+33n}
+.meas tran ref_edge param='ref_edge_a - ref_edge_b'
 
-.meas tran unit_mv param='1000*(res_p2 - res_p1)/48'
-.meas tran gain_error_pct param='100*(res_p1/(res_p2 - res_p1)*48/(xin - 64) - 1)'
-.meas tran ref_ratio_p1_pct param='100*(ref_p1*48/(32*(res_p2 - res_p1)) - 1)'
-.meas tran ref_ratio_p2_pct param='100*(ref_p2*48/(12*(res_p2 - res_p1)) - 1)'
-.meas tran ref_ratio_p3_pct param='100*(ref_p3*48/(4*(res_p2 - res_p1)) - 1)'
-.meas tran ref_ratio_p4_pct param='100*(ref_p4*48/(res_p2 - res_p1) - 1)'
-.meas tran ref_p1_settle_pct param='100*(ref_p1_edge/ref_p1 - 1)'
-.meas tran cycle1_big_up param='(q_low > vdd/2) && (q_high < vdd/2)'
+* DECISIONS
+* Residues -20, -4, +2 LSB in conversion 1 and +20, +4, -2 in conversion 2, so
+* cycles 1 and 2 take their small moves, 16 units toward zero and then 6.
+.meas tran low_up1 find v(q2) at={2*tconv-0.3n}
+.meas tran low_down1 find v(q1) at={2*tconv-0.3n}
+.meas tran low_up2 find v(q6) at={2*tconv-0.3n}
+.meas tran low_down2 find v(q5) at={2*tconv-0.3n}
+.meas tran high_up1 find v(q2) at={3*tconv-0.3n}
+.meas tran high_down1 find v(q1) at={3*tconv-0.3n}
+.meas tran high_up2 find v(q6) at={3*tconv-0.3n}
+.meas tran high_down2 find v(q5) at={3*tconv-0.3n}
+.meas tran small_moves_ok param='(low_up1 > vdd/2) && (low_down1 < vdd/2) && (low_up2 > vdd/2) && (low_down2 < vdd/2) && (high_up1 < vdd/2) && (high_down1 > vdd/2) && (high_up2 < vdd/2) && (high_down2 > vdd/2)'
+
+* FIGURES
+* The unit comes from the two 6-unit moves of cycle 2, which cancels any
+* common offset. The sampled span, less the two 16-unit moves, gives the gain.
+.meas tran unit_mv param='1000*((low_p3 - low_p2) - (high_p3 - high_p2))/12'
+.meas tran gain_error_pct param='100*(((high_p2 - low_p2)/(unit_mv/1000) + 32)/(xhigh - xlow) - 1)'
+.meas tran ref_ratio_p1_pct param='100*(ref_p1/(32*unit_mv/1000) - 1)'
+.meas tran ref_ratio_p2_pct param='100*(ref_p2/(12*unit_mv/1000) - 1)'
+.meas tran ref_ratio_p3_pct param='100*(ref_p3/(4*unit_mv/1000) - 1)'
+.meas tran ref_ratio_p4_pct param='100*(ref_p4/(unit_mv/1000) - 1)'
+.meas tran ref_p1_settle_pct param='100*(ref_edge/ref_p1 - 1)'
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ xdac TOPP TOPN VINP VINN SMP SMPB ISO ISOB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11
 xiso TOPP TOPN CMPP CMPN VCM ISO ISOB RST RSTB VDD VSS cmp_isolation
 
 * REFERENCES
-xref REFP REFN VCM RST RSTB S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS refdac
+xref REFP REFN VCM RST RSTB ISO ISOB S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS refdac
 xvcm VREF VCM VSS vcm_divider
 
 * COMPARATORS
@@ -26,6 +26,9 @@ xvcm VREF VCM VSS vcm_divider
 xcmph CMPP CMPN REFP REFN CLKC high_p high_n VDD VSS comparator
 xcmpm CMPP CMPN VCM VCM CLKC mid_p mid_n VDD VSS comparator
 xcmpl CMPP CMPN REFN REFP CLKC low_p low_n VDD VSS comparator
+* The REF buses see a fourth comparator's SIG gates, so that both DACs carry
+* the same gate loading and their units track over corners.
+xcmpd REFP REFN VCM VCM CLKC dummy_p dummy_n VDD VSS comparator
 
 * REGISTERS
 * cycle 1
