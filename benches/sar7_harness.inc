@@ -1,22 +1,4 @@
-* SUPPLIES
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd_pin 0.5
-vvref vref_src 0 {vref}
-rvref vref_src vref_pin 10
-
-* PHASES, 30 MS/s, 100 ps edges through 50 ohm
-.param tconv=33.333n
-* P0 starts high, so the operating point finds every top plate on its input
-vp0 p0_src 0 pulse({vdd} 0 7.28n 100p 100p 25.903n {tconv})
-vp1 p1_src 0 pulse(0 {vdd} 9.28n 100p 100p 2.9n {tconv})
-vp2 p2_src 0 pulse(0 {vdd} 15.28n 100p 100p 2.9n {tconv})
-vp3 p3_src 0 pulse(0 {vdd} 21.28n 100p 100p 2.9n {tconv})
-vp4 p4_src 0 pulse(0 {vdd} 27.28n 100p 100p 2.9n {tconv})
-rp0 p0_src p0 50
-rp1 p1_src p1 50
-rp2 p2_src p2 50
-rp3 p3_src p3 50
-rp4 p4_src p4 50
+.include "sar7_sources.inc"
 
 * CONVERTER
 xdut vinp vinn vref_pin vdd_pin 0 p0 p1 p2 p3 p4 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sar7
