@@ -1,0 +1,166 @@
+# Comparator notes
+
+Cell: `cells/comparator.spice` (`comparator INP INN REFP REFN CLK OUTP OUTN VDD VSS`).
+Benches: `benches/comparator_decision.sp`, `benches/comparator_offset_dev.sp`,
+`benches/comparator_noise_est.sp`. Each is a `[[bench]]` in `signoff/sar7.toml`.
+Every figure below is from the schematic netlist (there is no layout yet).
+
+## What it is
+
+- A StrongARM latch with two NMOS input pairs on one clocked tail. The SIG pair is INP/INN.
+  The REF pair is wired to subtract: REFN's device is on INP's branch (DA) and REFP's is on
+  INN's branch (DB). OUTP goes high when (INP − INN) > (REFP − REFN).
+- Input devices: `nfet_01v8_lvt`, W = 22 µm, L = 1 µm, nf = 2, so 22 µm² of gate each
+  (the brief asked for at least 11). The tail is `nfet_01v8` 12/0.15, gated by CLK.
+- Latch: lvt NMOS 1/0.15 and PMOS 1/0.15.
+- Reset (CLK low):
+  - OA and OB are pulled to VDD by 0.5/0.15 PMOS, and a 0.5/0.15 PMOS equaliser shorts
+    them together.
+  - DA and DB are precharged by `nfet_01v8` 0.6/0.5 devices on CLKB (an internal inverter)
+    to VDD − Vtn. The lvt latch NMOS, whose gates sit at VDD during reset, then lift each
+    D node to its own VDD − Vt(xm3/xm4). That cancels most of the latch NMOS offset (see
+    failure 7).
+  - **This differs from the brief on one point:** DA and DB do not reach VDD. Precharging
+    them to VDD cost 0.4 ns at ss_cold (failure 2).
+- Outputs: low-threshold inverters, lvt NMOS 1.5/0.15 and PMOS 0.7/0.15. When the latch
+  is held at its metastable point, both outputs read low (`undecided_out_v` below).
+
+## Figures
+
+`comparator_decision`: `signoff sim signoff/sar7.toml comparator_decision` (all three
+corners, schematic). Times run from CLK 50 % to output 50 % and are read on P2.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision P4 step (1 Vu REF), +1 Vu, ns | 0.461 | 0.791 | 0.369 |
+| decision P4 step, 0.2 mV / 1 mV / 100 mV, ns | 0.571 / 0.523 / 0.379 | 0.984 / 0.902 / 0.577 | 0.445 / 0.406 / 0.322 |
+| decision P1 step (32 Vu REF), +1 Vu, ns | 0.241 | 0.283 | 0.242 |
+| decision P1 step, 0.2 mV / 1 mV / 100 mV, ns | 0.343 / 0.298 / 0.209 | 0.476 / 0.371 / 0.248 | 0.356 / 0.290 / 0.212 |
+| `decision_1vu_ns` (worst 1 Vu case: mid or P4, −1 Vu) | 0.462 | **0.799** | 0.370 |
+| memory, 0.3 mV after a 100 mV decision (same or opposite sign), ns | 0.535 to 0.538 | 0.907 to 0.914 | 0.414 to 0.418 |
+| `wrong_decisions` (15 cases) | 0 | 0 | 0 |
+| `undecided_latch_v` / `undecided_out_v`, V | 0.785 / 0.092 | 0.707 / 0.229 | 0.867 / 0.130 |
+| `kick_sig_mv` (largest change of the SIG gate difference during P2) | 0.51 | 0.39 | 0.61 |
+| `power_uw` (VDD, 4 decisions per 33.33 ns) | **52.3** | 36.2 | 77.5 |
+| `clk_power_uw` (CLK pin: rising-edge charge × VDD × 4 per conversion) | 7.6 | 5.7 | 9.6 |
+
+`comparator_offset_dev`: offset referred to the SIG inputs, signed, in mV. It is the SIG
+difference minus the REF difference, both measured at the gates at the trip point. The
+trip is found by a 14-step bisection over ±40 mV in a `.control` loop, and each trial is
+read on P2.
+
+- **Nominal:** `signoff sim signoff/sar7.toml comparator_offset_dev` (all corners).
+- **Mismatch:** `signoff sim signoff/sar7.toml comparator_offset_dev --corner tt --samples 30`.
+  `--samples` worked as described: seeds 1 to 30, the kit's `tt_mm` section, and mismatch
+  held across `alterparam` / `reset` (checked: `delvto` is unchanged after a reset). I
+  computed sigma from the per-sample logs (n − 1). It matches what signoff printed.
+
+| figure | nominal tt | nominal ss_cold | nominal ff_hot | tt, 30 samples: sigma (mean, min, max) |
+|---|---|---|---|---|
+| `offset_mid_mv` | +0.011 | −0.014 | +0.042 | **2.35** (+0.23, −4.03, +4.58) |
+| `offset_p1_mv` | −0.024 | +0.006 | +0.130 | **4.18** (−0.05, −9.56, +7.95) |
+| `offset_p4_mv` | +0.011 | −0.014 | +0.042 | **2.38** (+0.22, −4.47, +4.71) |
+
+Why P1 is worse: at the P1 step the REF gates sit at 0.35 and 0.85 V. The 0.35 V device of
+each pair is off, so only one device per branch sets the balance, and offset ≈ 2√2·σVth
+rather than 2·σVth.
+
+Budget at tt, from one-σ Vth shifts per device with bisection (scratch runs, same fixture as
+the bench, not in the tree). Contributions in mV, with both halves counted:
+
+| | inputs (xm1, xm1r ×2) | latch NMOS | latch PMOS | O reset | D precharge | output inverter | total (RSS) |
+|---|---|---|---|---|---|---|---|
+| mid | 1.73, 1.72 | 0.71 | 0.09 | 0.24 | 0.09 | 0.09 | 2.56 |
+| P1 | 3.71, 0.37 | 1.50 | 0.18 | 0.39 | 0.09 | 0.18 | 4.05 |
+
+So the latch adds about 0.8 mV at mid and 1.6 mV at P1, within the brief's 2 mV.
+
+Per-sample table (tt, seeds 1..30), in mV:
+`mid`: +0.94 −0.28 −2.00 +1.17 +1.36 −1.45 −1.64 −1.82 −1.62 −3.68 +1.97 −1.46 +1.99 +4.02 +2.20 −0.80 −2.16 −2.55 +2.52 −1.09 +3.92 +3.06 +0.59 +4.58 −1.98 +2.23 +1.55 −4.03 −0.63 +2.11;
+`p1`: +2.81 −2.25 −0.30 −4.70 +3.42 +0.69 −1.62 −2.97 +0.32 −6.12 +5.64 +1.54 +0.23 +1.27 +7.95 −3.37 −0.73 −2.69 +5.47 −4.31 −2.71 +4.93 +2.88 +5.88 −1.30 +4.41 −0.82 −9.56 −7.24 +1.91;
+`p4`: +1.11 −0.44 −1.86 +0.71 +1.54 −1.32 −1.63 −1.82 −1.51 −3.83 +2.25 −1.23 +1.81 +3.77 +2.72 −0.98 −2.00 −2.55 +2.71 −1.31 +3.38 +3.18 +0.76 +4.71 −1.85 +2.37 +1.38 −4.47 −1.13 +2.13.
+
+`comparator_noise_est` is an **estimate from .noise**, not a transient-noise result
+(`signoff sim signoff/sar7.toml comparator_noise_est`, all corners). It models the input
+stage with DA and DB held at 1.2 V. The density is the differential drain current noise
+referred to the SIG input. It is flat from 1 to 100 MHz:
+
+- 13.3 nV/√Hz at tt, 13.0 at ss_cold, 15.3 at ff_hot.
+- Over an integration window of 0.2 ns (tt) to 0.4 ns (about ss_cold), that gives
+  0.47 to 0.66 mV rms at tt, at most 0.77 mV at ff_hot. That is 1/33 to 1/24 of a Vu.
+- The latch adds a little after the integration gain.
+
+## Failures met, cause and fix
+
+1. **The output inverter was too slow.** Runs: first `comparator_decision`, schematic, ss_cold.
+   - *Seen:* P4 1 Vu took 1.97 ns. OUTP took 0.5 ns to follow OA.
+   - *Cause:* the PMOS was 0.42/0.5, which is weak at ss_cold −40 °C.
+   - *Fix:* PMOS 0.7/0.15 and lvt NMOS 1.5/0.15. That keeps the switching point low
+     (outputs ≤ 0.23 V at the metastable point, all corners).
+2. **Precharging DA/DB to VDD was too slow.** Runs: scratch decision runs, ss_cold.
+   - *Seen:* 1.18 ns at P4 1 Vu and 57 µW at tt (PMOS precharge, final sizes otherwise).
+     The D nodes must fall by a body-affected Vtn (about 0.9 V) before the latch NMOS
+     conducts.
+   - *Cause:* at 0.6 V common mode the input devices run near threshold at ss_cold
+     (Vth ≈ 0.6 V, about 1.1 µA per µm of width whatever L is), so they discharge their own
+     drain capacitance slowly.
+   - *Fix:* precharge DA/DB by NMOS to VDD − Vtn: 0.79 ns and 52 µW.
+   - *Also tried:* wider or shorter input devices (no gain: their self-loading scales
+     with W), a bigger latch (slower), and pfet_01v8_lvt in the latch (slower).
+3. **P1 offset was too large with 11 µm² inputs.** Run:
+   `comparator_offset_dev --corner tt --samples 30`, schematic, with W 22 / L 0.5.
+   - *Seen:* sigma 3.27 (mid), 5.36 (P1), 3.35 (P4) mV.
+   - *Cause:* the P1 effect described above.
+   - *Fix:* L = 1 at the same W, so 22 µm². At ss_cold the speed is about the same (weak
+     inversion) and power rises only a little.
+   - *Cost of going further:* 30 µm² (W 26 / L 1.15) would bring P1 to about 3.5 mV but
+     costs +12 µW (65 µW at tt), so I did not.
+4. **The latch flipped during reset.** Run: scratch waveform, ss_cold; variant without the
+   D precharge and with a weak O reset (0.5 µm, no equaliser).
+   - *Seen:* after P1, OB was dragged onto the discharged DB through xm4 while OA was still
+     recharging. The latch flipped, so P2 started decided and read wrong.
+   - *Fix:* the OA–OB equaliser.
+5. **The comparator remembered the previous decision.** Runs: scratch bisection of the P2 trip
+   against the P1 trip, ss_cold, mid step.
+   - *Seen:* with NMOS D precharge, 0.5 µm O reset and no equaliser, the reset left an
+     OA/OB imbalance. The P2 trip moved by 1.5 mV against the previous decision.
+   - *Fix:* the equaliser (0.5/0.15) brought this to ≤ 0.1 mV.
+   - *What remains* at P2 against P1 is ≤ 0.18 mV at ff_hot and ≤ 0.07 mV at tt and
+     ss_cold.
+6. **The register loads caused memory, which was a bench question.** Run: first
+   `comparator_decision` with the new cell, ff_hot.
+   - *Seen:* with all eight registers on EN = RSTB = CLK (reset between every P slot), the
+     P2 trip moved by ±0.39 mV and the P1-step 0.2 mV case decided wrong. Without the loads
+     it moved by 0.08 mV.
+   - *Change:* the benches now load the outputs as the ADC will: register i has EN = Pi,
+     and all are reset once before P1 (RSTB low 1 to 8 ns). Memory is ≤ 0.18 mV.
+   - *Worth knowing:* registers reset every slot would bring back about 0.4 mV.
+7. **Offset outliers came from the D precharge devices.** Runs: scratch mismatch runs (same
+   deck, 8 seeds) and leave-one-group-out runs.
+   - *Seen:* with 0.42/0.15 `nfet_01v8` precharge devices, the mean was −2.7 mV and one
+     sample was −11 mV. Zeroing the precharge devices' mismatch gave +0.3 mV for that
+     sample.
+   - *Cause:* the kit multiplies `nfet_01v8` Vth mismatch by a size factor (×4.1 at 0.42/0.15,
+     so σ ≈ 55 mV). The lvt and pfet models have no such factor. A −169 mV device pushed its
+     D node above the latch NMOS's own level, which stops the self-zeroing.
+   - *Fix:* 0.6/0.5 devices (σ ≈ 11 mV), which stay below that level.
+   - *Rejected:*
+     - A DA–DB equaliser: it defeats the self-zeroing, latch NMOS sensitivity went 0.04 → 0.16.
+     - No D precharge at all: latch NMOS sensitivity 0.008, but at ss_cold the latch flips
+       during reset and OUTN glitches to 1 V with CLK low.
+     - A tail on a delayed clock: +0.14 ns at ss_cold and +9 µW.
+8. **The bench's clock power read 0.09 µW.** avg(i(vclk)) × VDD is near zero because an
+   ideal source gets the charge back. It now reports the charge taken on a rising edge,
+   times VDD, four times a conversion.
+
+## Open points
+
+- **The REF pair at P1:** with REF gates at 0.35 / 0.85 V, P1 offset sigma is 4.2 mV at tt,
+  just over the 4 mV target and under the 6 mV limit. If P1 needs the target, the input
+  area must grow: about +12 µW per comparator for 30 µm².
+- **Power:** 52 µW at tt, against the budget of about 50 µW. It is 77 µW at ff_hot
+  (1.98 V, and a higher D precharge level). The CLK pin adds about 8 µW of driver power
+  per comparator at tt.
+- **Kickback on the 3 pF / 10 kΩ gates:** at most 0.6 mV of differential SIG-gate
+  disturbance during a decision. The P1 REF-gate difference is 0.498 V against the 0.5 V
+  source. The offset figures use gate values, so they exclude this.
