@@ -16,39 +16,50 @@ xddd2 vdd_pin 0 decap
 
 * SIG INPUTS
 * Each comparator has its own top plates (3 pF a side) and isolation switch,
-* so the three bisections run side by side. The input sits near the P1
-* threshold until P1 ends, then near the P4 threshold.
-.param vu=15.5m
+* so the three bisections run side by side. As in the converter, a top plate
+* is held at its input only in track and then floats, so the comparators'
+* kickback moves it and the REF buses alike. The input reaches it through the
+* 3 pF capacitor: it steps to near the P1 threshold after track, and to near
+* the P4 threshold after P1. Offsets are read at the gates, so the capacitive
+* division does not matter.
+.param vu=15.5m gain=1.17
 .param high_p1=0 high_p4=0 low_p1=0 low_p4=0 mid_p4=0
-
+.model track sw vt={vdd/2} vh=0.1 ron=50 roff=1e12
+vtrack track_level 0 {vref/2}
 * high
-vhigh_d high_d 0 pwl(0 {32*vu + high_p1} 12.5n {32*vu + high_p1} 13.5n {vu + high_p4})
+vhigh_d high_d 0 pwl(0 0 8n 0 8.3n {gain*32*vu + high_p1} 12.5n {gain*32*vu + high_p1} 13.5n {gain*vu + high_p4})
 bhigh_p high_sp 0 v={vref/2} + v(high_d)/2
 bhigh_n high_sn 0 v={vref/2} - v(high_d)/2
-rhigh_p high_sp high_topp 200
-rhigh_n high_sn high_topn 200
-xhigh_ctp high_topp 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xhigh_ctn high_topn 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+rhigh_p high_sp high_drvp 50
+rhigh_n high_sn high_drvn 50
+xhigh_ctp high_topp high_drvp sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xhigh_ctn high_topn high_drvn sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+shigh_tp high_topp track_level smp 0 track
+shigh_tn high_topn track_level smp 0 track
 xhigh_iso high_topp high_topn high_cmpp high_cmpn vcm iso isob rst rstb vdd_pin 0 cmp_isolation
 
 * low
-vlow_d low_d 0 pwl(0 {-32*vu + low_p1} 12.5n {-32*vu + low_p1} 13.5n {-vu + low_p4})
+vlow_d low_d 0 pwl(0 0 8n 0 8.3n {-gain*32*vu + low_p1} 12.5n {-gain*32*vu + low_p1} 13.5n {-gain*vu + low_p4})
 blow_p low_sp 0 v={vref/2} + v(low_d)/2
 blow_n low_sn 0 v={vref/2} - v(low_d)/2
-rlow_p low_sp low_topp 200
-rlow_n low_sn low_topn 200
-xlow_ctp low_topp 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xlow_ctn low_topn 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+rlow_p low_sp low_drvp 50
+rlow_n low_sn low_drvn 50
+xlow_ctp low_topp low_drvp sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xlow_ctn low_topn low_drvn sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+slow_tp low_topp track_level smp 0 track
+slow_tn low_topn track_level smp 0 track
 xlow_iso low_topp low_topn low_cmpp low_cmpn vcm iso isob rst rstb vdd_pin 0 cmp_isolation
 
 * mid
-vmid_d mid_d 0 pwl(0 {mid_p4} 12.5n {mid_p4} 13.5n {mid_p4})
+vmid_d mid_d 0 pwl(0 0 8n 0 8.3n {mid_p4} 12.5n {mid_p4} 13.5n {mid_p4})
 bmid_p mid_sp 0 v={vref/2} + v(mid_d)/2
 bmid_n mid_sn 0 v={vref/2} - v(mid_d)/2
-rmid_p mid_sp mid_topp 200
-rmid_n mid_sn mid_topn 200
-xmid_ctp mid_topp 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xmid_ctn mid_topn 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+rmid_p mid_sp mid_drvp 50
+rmid_n mid_sn mid_drvn 50
+xmid_ctp mid_topp mid_drvp sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xmid_ctn mid_topn mid_drvn sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+smid_tp mid_topp track_level smp 0 track
+smid_tn mid_topn track_level smp 0 track
 xmid_iso mid_topp mid_topn mid_cmpp mid_cmpn vcm iso isob rst rstb vdd_pin 0 cmp_isolation
 
 * COMPARATORS
@@ -85,27 +96,27 @@ xr_low_on2 low_on en2 rstb low_on2 vdd_pin 0 dreg
 xr_low_on3 low_on en3 rstb low_on3 vdd_pin 0 dreg
 xr_low_on4 low_on en4 rstb low_on4 vdd_pin 0 dreg
 
-.tran 50p 33n 0 50p
+.tran 50p 31n 0 50p
 
 .control
 set num_threads=1
-* Count-limited bisection of each comparator's trip point, 16 halvings.
+* Count-limited bisection of each comparator's trip point, 12 halvings.
 * A set register means the comparator saw its input above its threshold.
 let lo = vector(5)
 let hi = vector(5)
-let lo[0] = -0.06
-let hi[0] = 0.06
-let lo[1] = -0.06
-let hi[1] = 0.06
-let lo[2] = -0.02
-let hi[2] = 0.02
-let lo[3] = -0.02
-let hi[3] = 0.02
-let lo[4] = -0.02
-let hi[4] = 0.02
+let lo[0] = -0.08
+let hi[0] = 0.08
+let lo[1] = -0.08
+let hi[1] = 0.08
+let lo[2] = -0.025
+let hi[2] = 0.025
+let lo[3] = -0.025
+let hi[3] = 0.025
+let lo[4] = -0.025
+let hi[4] = 0.025
 let mid = vector(5)
 let step = 0
-while step < 17
+while step lt 13
   let mid = (lo + hi)/2
   let m0 = mid[0]
   let m1 = mid[1]
@@ -118,20 +129,20 @@ while step < 17
   alterparam low_p4 = $&m3
   alterparam mid_p4 = $&m4
   reset
-  tran 50p 33n 0 50p
-  if step < 16
-    meas tran above0 find v(high_op1) at=32.5n
-    meas tran below1 find v(low_on1) at=32.5n
-    meas tran above2 find v(high_op4) at=32.5n
-    meas tran below3 find v(low_on4) at=32.5n
-    meas tran above4 find v(mid_op4) at=32.5n
+  tran 50p 31n 0 50p
+  if step lt 12
+    meas tran above0 find v(high_op1) at=30.8n
+    meas tran below1 find v(low_on1) at=30.8n
+    meas tran above2 find v(high_op4) at=30.8n
+    meas tran below3 find v(low_on4) at=30.8n
+    meas tran above4 find v(mid_op4) at=30.8n
     let half = v(vdd_pin)[0]/2
     let up = vector(5)
-    let up[0] = above0 > half
-    let up[1] = below1 < half
-    let up[2] = above2 > half
-    let up[3] = below3 < half
-    let up[4] = above4 > half
+    let up[0] = above0 gt half
+    let up[1] = below1 lt half
+    let up[2] = above2 gt half
+    let up[3] = below3 lt half
+    let up[4] = above4 gt half
     let hi = up*mid + (1 - up)*hi
     let lo = (1 - up)*mid + up*lo
   end
@@ -160,7 +171,7 @@ let offset_low_p1_mv = 1000*((sl1p - sl1n) - (r1n - r1p))
 let offset_high_mv = 1000*((sh4p - sh4n) - (r4p - r4n))
 let offset_low_mv = 1000*((sl4p - sl4n) - (r4n - r4p))
 let offset_mid_mv = 1000*(sm4p - sm4n)
-let bracket_edge = (abs(mid[0]) > 0.0599) + (abs(mid[1]) > 0.0599) + (abs(mid[2]) > 0.0199) + (abs(mid[3]) > 0.0199) + (abs(mid[4]) > 0.0199)
+let bracket_edge = (abs(mid[0]) gt 0.0799) + (abs(mid[1]) gt 0.0799) + (abs(mid[2]) gt 0.0249) + (abs(mid[3]) gt 0.0249) + (abs(mid[4]) gt 0.0249)
 print offset_high_p1_mv offset_low_p1_mv offset_high_mv offset_low_mv offset_mid_mv bracket_edge
 .endc
 .end

@@ -31,22 +31,23 @@ rinn vinn_s vinn 50
 .meas tran high_p3 param='high_p3_a - high_p3_b'
 
 * REF-DAC LEVELS
-* at the end of each phase of conversion 1, and the 32-step also at the P1 edge
-.meas tran ref_p1_a find v(xdut.refp) at={tconv+12.2n}
-.meas tran ref_p1_b find v(xdut.refn) at={tconv+12.2n}
-.meas tran ref_p2_a find v(xdut.refp) at={tconv+18.2n}
-.meas tran ref_p2_b find v(xdut.refn) at={tconv+18.2n}
-.meas tran ref_p3_a find v(xdut.refp) at={tconv+24.2n}
-.meas tran ref_p3_b find v(xdut.refn) at={tconv+24.2n}
-.meas tran ref_p4_a find v(xdut.refp) at={tconv+30.2n}
-.meas tran ref_p4_b find v(xdut.refn) at={tconv+30.2n}
-.meas tran ref_edge_a find v(xdut.refp) at={tconv+9.33n}
-.meas tran ref_edge_b find v(xdut.refn) at={tconv+9.33n}
+* just before each phase of conversion 1, where the comparators take them,
+* and the 32-step also 0.2 ns earlier to show that it has settled
+.meas tran ref_p1_a find v(xdut.refp) at={tconv+9.25n}
+.meas tran ref_p1_b find v(xdut.refn) at={tconv+9.25n}
+.meas tran ref_p2_a find v(xdut.refp) at={tconv+15.25n}
+.meas tran ref_p2_b find v(xdut.refn) at={tconv+15.25n}
+.meas tran ref_p3_a find v(xdut.refp) at={tconv+21.25n}
+.meas tran ref_p3_b find v(xdut.refn) at={tconv+21.25n}
+.meas tran ref_p4_a find v(xdut.refp) at={tconv+27.25n}
+.meas tran ref_p4_b find v(xdut.refn) at={tconv+27.25n}
+.meas tran ref_early_a find v(xdut.refp) at={tconv+9.05n}
+.meas tran ref_early_b find v(xdut.refn) at={tconv+9.05n}
 .meas tran ref_p1 param='ref_p1_a - ref_p1_b'
 .meas tran ref_p2 param='ref_p2_a - ref_p2_b'
 .meas tran ref_p3 param='ref_p3_a - ref_p3_b'
 .meas tran ref_p4 param='ref_p4_a - ref_p4_b'
-.meas tran ref_edge param='ref_edge_a - ref_edge_b'
+.meas tran ref_early param='ref_early_a - ref_early_b'
 
 * DECISIONS
 * Residues -20, -4, +2 LSB in conversion 1 and +20, +4, -2 in conversion 2, so
@@ -70,7 +71,7 @@ rinn vinn_s vinn 50
 .meas tran ref_ratio_p2_pct param='100*(ref_p2/(12*unit_mv/1000) - 1)'
 .meas tran ref_ratio_p3_pct param='100*(ref_p3/(4*unit_mv/1000) - 1)'
 .meas tran ref_ratio_p4_pct param='100*(ref_p4/(unit_mv/1000) - 1)'
-.meas tran ref_p1_settle_pct param='100*(ref_edge/ref_p1 - 1)'
+.meas tran ref_p1_drift_pct param='100*(ref_p1/ref_early - 1)'
 
 .control
 set num_threads=1

@@ -34,9 +34,9 @@ REF_UNITS = 148
 
 @dataclass
 class Settings:
-    cp_top_ff: float = 35.0        # top-plate parasitic outside the array units
+    cp_top_ff: float = 41.0        # top-plate parasitic outside the array units, from dac_ratio
     sampled_units: int = 128       # sampling capacitance in units
-    ref_trim_ff: float = 0.0       # extra fixed REF-DAC capacitance, a side
+    ref_trim_ff: float = -112.0    # extra fixed REF-DAC capacitance a side, from dac_ratio
     sig_groups: tuple = SIG_GROUPS
     ref_groups: tuple = REF_GROUPS
     extra: dict = field(default_factory=dict)
