@@ -6,7 +6,7 @@
 * The converter's own phase logic steps the REF-DAC, and its own divider gives VCM.
 xpl p0 p1 p2 p3 p4 clkc smp smpb rst rstb iso isob en1 en2 en3 en4 s20 s20b s8 s8b s3 s3b s1 s1b vdd_pin 0 phase_logic
 xref refp refn vcm rst rstb iso isob s20 s20b s8 s8b s3 s3b s1 s1b vref_pin vdd_pin 0 refdac
-xvcm vref_pin vcm 0 vcm_divider
+xvcm vref_pin vcm vcmc vdd_pin 0 vcm_divider
 xdref1 vref_pin 0 decap
 xdref2 vref_pin 0 decap
 xdref3 vref_pin 0 decap
@@ -65,9 +65,9 @@ xmid_iso mid_topp mid_topn mid_cmpp mid_cmpn vcm iso isob rst rstb vdd_pin 0 cmp
 * COMPARATORS
 * wired as in the converter, with the dummy that loads the REF buses
 xcmph high_cmpp high_cmpn refp refn clkc high_op high_on vdd_pin 0 comparator
-xcmpm mid_cmpp mid_cmpn vcm vcm clkc mid_op mid_on vdd_pin 0 comparator
+xcmpm mid_cmpp mid_cmpn vcmc vcmc clkc mid_op mid_on vdd_pin 0 comparator
 xcmpl low_cmpp low_cmpn refn refp clkc low_op low_on vdd_pin 0 comparator
-xcmpd refp refn vcm vcm clkc dummy_op dummy_on vdd_pin 0 comparator
+xcmpd refp refn vcmc vcmc clkc dummy_op dummy_on vdd_pin 0 comparator
 
 * REGISTERS
 * four a comparator output, as in the converter

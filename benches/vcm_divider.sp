@@ -2,7 +2,8 @@
 .include ../cells/vcm_divider.spice
 vref vref_src 0 {vref}
 rref vref_src vref 10
-xdut vref vcm 0 vcm_divider
+vdd vdd 0 {vdd}
+xdut vref vcm vcmc vdd 0 vcm_divider
 .tran 10n 20u
 .control
 set num_threads=1

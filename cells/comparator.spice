@@ -8,8 +8,8 @@
 * 0.87 V over the corners) reads as both outputs low (at most 0.23 V).
 * Notes, and the runs behind each size: doc/comparator_notes.md
 .subckt comparator INP INN REFP REFN CLK OUTP OUTN VDD VSS
-* clocked tail
-xtail T CLK VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* clocked tail, wide for the integration at ss_cold
+xtail T CLK VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * input pairs, 22 um2 of gate each: REFN on INP's branch, REFP on INN's
 xm1 DA INP T VSS sky130_fd_pr__nfet_01v8_lvt w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.6 ps=45.2
 xm1r DA REFN T VSS sky130_fd_pr__nfet_01v8_lvt w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.6 ps=45.2
@@ -24,17 +24,14 @@ xm6 OB OA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xr1 OA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xr2 OB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xeq OA CLK OB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* DA, DB precharged by NMOS on the inverted clock to VDD - Vtn. The lvt latch
-* NMOS (gates at VDD in reset) then lifts each D node to its own VDD - Vt(xm3,
-* xm4), which cancels most of the latch NMOS offset. The precharge devices are
-* long so that their level stays below that one even 4 sigma off (the kit
-* scales nfet_01v8 mismatch up by 4 at minimum size). A PMOS precharge of DA,
-* DB to VDD cost 0.4 ns at ss_cold; leaving them to the latch NMOS alone let
-* the latch flip during reset at ss_cold (outputs glitched high).
-xckn CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xckp CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xr3 VDD CLKB DA VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xr4 VDD CLKB DB VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* DA, DB precharged to VDD by PMOS
+* A precharge to VDD - Vtn through NMOS followers was 0.4 ns faster at ss_cold,
+* but its level crept for nanoseconds after each decision, so the next
+* decision remembered the last one. At the P2 step that history outweighed a
+* 45 mV input.
+xr3 DA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4 DB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * low-threshold output inverters
 xi1n OUTP OA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xi1p OUTP OA VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98

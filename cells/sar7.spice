@@ -19,16 +19,17 @@ xiso TOPP TOPN CMPP CMPN VCM ISO ISOB RST RSTB VDD VSS cmp_isolation
 
 * REFERENCES
 xref REFP REFN VCM RST RSTB ISO ISOB S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS refdac
-xvcm VREF VCM VSS vcm_divider
+xvcm VREF VCM VCMC VDD VSS vcm_divider
 
 * COMPARATORS
-* CMP_LOW sees its REF pair crossed, so its OUTN says below -s
+* CMP_LOW sees its REF pair crossed, so its OUTN says below -s.
+* CMP_MID's REF pair sits on the filtered VCMC, so its threshold is zero.
 xcmph CMPP CMPN REFP REFN CLKC high_p high_n VDD VSS comparator
-xcmpm CMPP CMPN VCM VCM CLKC mid_p mid_n VDD VSS comparator
+xcmpm CMPP CMPN VCMC VCMC CLKC mid_p mid_n VDD VSS comparator
 xcmpl CMPP CMPN REFN REFP CLKC low_p low_n VDD VSS comparator
 * The REF buses see a fourth comparator's SIG gates, so that both DACs carry
 * the same gate loading and their units track over corners.
-xcmpd REFP REFN VCM VCM CLKC dummy_p dummy_n VDD VSS comparator
+xcmpd REFP REFN VCMC VCMC CLKC dummy_p dummy_n VDD VSS comparator
 
 * REGISTERS
 * cycle 1
