@@ -5,7 +5,7 @@ CHUNK ?= 3
 
 GENERATED = build/cells/sigdac_array.spice build/cells/refdac.spice
 
-.PHONY: all netlists convert test pytest signoff corners crossings clean
+.PHONY: all netlists convert test pytest signoff corners sampling crossings clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ signoff: netlists
 # LONGER SWEEPS, results recorded in doc/
 corners: netlists
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner; done
+
+# Near-Nyquist bin first, then the slow reference; about 6 minutes each
+sampling: netlists
+	for bin in 480 32; do $(SIGNOFF) sim signoff/sar7.toml sampler_dynamic --corner $(CORNER) --at bin=$$bin; done
 
 clean:
 	rm -rf build

@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The model has no sampler, so a near-Nyquist sine scores like a slow one. B2/A3 input switches with 2 ns of signal-dependent lag would cost over 1 dB that no DC row sees.
      - Loses margin
      - The sampler is benched with a near-Nyquist input, and its signal-dependent error goes into the model.
-     - ``sampler_nyquist`` (bootstrapped switch alone); whole sampler with B2/A3 switches and the model in milestone 3
+     - ``sampler_nyquist`` (bootstrapped switch alone), ``sampler_dynamic`` (whole converter, bins 480 and 32); the model in milestone 3
    * - R2
      - Taking the larger of the P1 and P4 offsets in each sample before the sigma reads 0.6 of the true sigma, so a 9 mV comparator passes.
      - Rows pass falsely
