@@ -5,9 +5,13 @@ CHUNK ?= 3
 
 GENERATED = build/cells/sigdac_array.spice build/cells/refdac.spice
 
-.PHONY: all netlists convert test pytest signoff corners sampling crossings clean
+.PHONY: all deps netlists convert test pytest signoff corners sampling clean
 
 all: netlists
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # GENERATED ARRAYS
 # The committed copies in cells/ are what the benches simulate; signoff compares them with these.
@@ -20,16 +24,16 @@ cells/sigdac_array.spice cells/refdac.spice: sar7/arrays.py
 	$(PYTHON) -m sar7.arrays --out cells
 
 # MAIN JOB
-convert: netlists
+convert: deps netlists
 	$(SIGNOFF) sim signoff/sar7.toml dc_codes64 --corner $(CORNER) --at chunk=$(CHUNK)
 
 # TESTS
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -1,12 +1,3 @@
-* comparator: StrongARM latch with a SIG pair and a REF pair on one clocked tail
-* OUTP goes high when (INP - INN) > (REFP - REFN), OUTN otherwise.
-* CLK high = evaluate. CLK low = reset: OA, OB precharged to VDD and shorted
-* together, the input pair drains DA, DB precharged to about VDD - Vtn (see
-* below), both outputs low.
-* The outputs come through low-threshold inverters (lvt NMOS, small PMOS): a
-* comparator still undecided (OA, OB at the latch's metastable point, 0.7 to
-* 0.87 V over the corners) reads as both outputs low (at most 0.23 V).
-* Notes, and the runs behind each size: doc/comparator_notes.md
 .subckt comparator INP INN REFP REFN CLK OUTP OUTN VDD VSS
 * clocked tail, wide for the integration at ss_cold
 xtail T CLK VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58

@@ -1,9 +1,14 @@
 # Comparator notes
 
 Cell: `cells/comparator.spice` (`comparator INP INN REFP REFN CLK OUTP OUTN VDD VSS`).
-Benches: `benches/comparator_decision.sp`, `benches/comparator_offset_dev.sp`,
-`benches/comparator_noise_est.sp`. Each is a `[[bench]]` in `signoff/sar7.toml`.
-Every figure below is from the schematic netlist (there is no layout yet).
+Benches: `benches/comparator_decision.sp`, `benches/comparator_noise_est.sp`, and
+`benches/comparator_offset.sp`, which measures the three comparators with the REF-DAC and
+VCM. Every figure below is from the schematic netlist (there is no layout yet).
+
+The figures and the failures 1 to 8 below were taken on the first version of the cell, with
+DA and DB precharged by NMOS and a 12 um tail, and with a block-level offset bench
+(`comparator_offset_dev`, since replaced by `comparator_offset`). Failure 9 changed the
+cell. The figures of the present cell are those of the full `signoff run` in the README.
 
 ## What it is
 
@@ -11,7 +16,7 @@ Every figure below is from the schematic netlist (there is no layout yet).
   The REF pair is wired to subtract: REFN's device is on INP's branch (DA) and REFP's is on
   INN's branch (DB). OUTP goes high when (INP − INN) > (REFP − REFN).
 - Input devices: `nfet_01v8_lvt`, W = 22 µm, L = 1 µm, nf = 2, so 22 µm² of gate each
-  (the brief asked for at least 11). The tail is `nfet_01v8` 12/0.15, gated by CLK.
+  (at least 11 is needed for the offset budget). The tail is `nfet_01v8` 24/0.15, gated by CLK.
 - Latch: lvt NMOS 1/0.15 and PMOS 1/0.15.
 - Reset (CLK low):
   - OA and OB are pulled to VDD by 0.5/0.15 PMOS, and a 0.5/0.15 PMOS equaliser shorts
@@ -20,8 +25,7 @@ Every figure below is from the schematic netlist (there is no layout yet).
     to VDD − Vtn. The lvt latch NMOS, whose gates sit at VDD during reset, then lift each
     D node to its own VDD − Vt(xm3/xm4). That cancels most of the latch NMOS offset (see
     failure 7).
-  - **This differs from the brief on one point:** DA and DB do not reach VDD. Precharging
-    them to VDD cost 0.4 ns at ss_cold (failure 2).
+  - This precharge was later replaced by PMOS to VDD (failure 9).
 - Outputs: low-threshold inverters, lvt NMOS 1.5/0.15 and PMOS 0.7/0.15. When the latch
   is held at its metastable point, both outputs read low (`undecided_out_v` below).
 
@@ -73,7 +77,7 @@ the bench, not in the tree). Contributions in mV, with both halves counted:
 | mid | 1.73, 1.72 | 0.71 | 0.09 | 0.24 | 0.09 | 0.09 | 2.56 |
 | P1 | 3.71, 0.37 | 1.50 | 0.18 | 0.39 | 0.09 | 0.18 | 4.05 |
 
-So the latch adds about 0.8 mV at mid and 1.6 mV at P1, within the brief's 2 mV.
+So the latch adds about 0.8 mV at mid and 1.6 mV at P1, within the 2 mV budget.
 
 Per-sample table (tt, seeds 1..30), in mV:
 `mid`: +0.94 −0.28 −2.00 +1.17 +1.36 −1.45 −1.64 −1.82 −1.62 −3.68 +1.97 −1.46 +1.99 +4.02 +2.20 −0.80 −2.16 −2.55 +2.52 −1.09 +3.92 +3.06 +0.59 +4.58 −1.98 +2.23 +1.55 −4.03 −0.63 +2.11;
@@ -152,6 +156,17 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
 8. **The bench's clock power read 0.09 µW.** avg(i(vclk)) × VDD is near zero because an
    ideal source gets the charge back. It now reports the charge taken on a rising edge,
    times VDD, four times a conversion.
+
+9. **The NMOS precharge gave history errors in the converter.** Runs: whole-converter debug
+   decks at tt (dc_codes64 chunk 5, conversions 7 and 8).
+   - *Seen:* CMP_HIGH at the P2 step reported "not above" with the residue 45 mV above its
+     REF difference, and the code of x = 95.2 read 93.
+   - *Cause:* after a P1 decision the D nodes were lifted by NMOS followers, whose level
+     creeps for nanoseconds. DA and DB started P2 10 mV apart, and at the large P2 step the
+     result followed that history, not the input.
+   - *Fix:* DA and DB precharged to VDD by 1/0.15 PMOS, as in the usual StrongARM, and the
+     tail widened to 24/0.15. dc_codes64 at tt then met its 1 LSB row. The decision at
+     ss_cold for 1 Vu is 1.16 ns against a 1 ns budget, which stands in signoff/pending.
 
 ## Open points
 

@@ -37,7 +37,7 @@ The post script `python3 -m sar7.forced_nce --data codes.dat` reads the input of
 
 ## Results
 
-All figures are from the schematic, run with `signoff sim signoff/sar7.toml BENCH --corner CORNER`. They were taken with a first-cut comparator that is not part of this branch, and must be taken again once the comparator cell lands.
+All figures are from the schematic, run with `signoff sim signoff/sar7.toml BENCH --corner CORNER`. They were taken with a first-cut comparator that the present cell replaced, so they describe the benches rather than the present converter. The present figures are those of the full `signoff run` in the README.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -61,4 +61,4 @@ Wall time of one `signoff sim` on one thread, post script included, with the mac
 | metastable | 4 min 26 s | 5 min 28 s | 5 min 7 s |
 | forced_nce | 1 min 38 s | 1 min 16 s | 1 min 16 s |
 
-The ss_cold time of metastable was taken on the failing run above, and will change once the comparator decides there. The 14 bisection runs make up 83 % of its simulated time (646 of 780 ns).
+The ss_cold time of metastable was taken on the failing run above. The 14 bisection runs make up 83 % of its simulated time (646 of 780 ns).

@@ -81,7 +81,7 @@ With the later P1 the error halves and the gain drops by 4.8 %. The wider pull-u
 
 - ff_hot was not run, and neither were the crossings or a mismatch sample.
 - Bin 509 was not run (see above).
-- Every figure is from the schematic with the placeholder comparator that is not part of this branch. Its gates sit behind the isolation switches and enter C_T, so these figures must be taken again when the comparator cell lands.
+- Every figure is from the schematic with a first-cut comparator of small input devices, before the present comparator, REF-DAC trim and VCM divider. Its gates sit behind the isolation switches and enter C_T, so these figures must be taken again on the present cells.
 - The scratch runs (wider input switches, later P1, wider pull-ups, probes) were made on copies outside the repository and are not reproducible from this branch.
 
 ## Run times
