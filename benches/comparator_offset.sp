@@ -100,23 +100,23 @@ xr_low_on4 low_on en4 rstb low_on4 vdd_pin 0 dreg
 
 .control
 set num_threads=1
-* Count-limited bisection of each comparator's trip point, 12 halvings.
+* Count-limited bisection of each comparator's trip point, 15 halvings.
 * A set register means the comparator saw its input above its threshold.
 let lo = vector(5)
 let hi = vector(5)
-let lo[0] = -0.08
-let hi[0] = 0.08
-let lo[1] = -0.08
-let hi[1] = 0.08
-let lo[2] = -0.025
-let hi[2] = 0.025
-let lo[3] = -0.025
-let hi[3] = 0.025
-let lo[4] = -0.025
-let hi[4] = 0.025
+let lo[0] = -0.3
+let hi[0] = 0.3
+let lo[1] = -0.3
+let hi[1] = 0.3
+let lo[2] = -0.1
+let hi[2] = 0.1
+let lo[3] = -0.1
+let hi[3] = 0.1
+let lo[4] = -0.1
+let hi[4] = 0.1
 let mid = vector(5)
 let step = 0
-while step lt 13
+while step lt 16
   let mid = (lo + hi)/2
   let m0 = mid[0]
   let m1 = mid[1]
@@ -130,7 +130,7 @@ while step lt 13
   alterparam mid_p4 = $&m4
   reset
   tran 50p 31n 0 50p
-  if step lt 12
+  if step lt 15
     meas tran above0 find v(high_op1) at=30.8n
     meas tran below1 find v(low_on1) at=30.8n
     meas tran above2 find v(high_op4) at=30.8n
@@ -171,7 +171,7 @@ let offset_low_p1_mv = 1000*((sl1p - sl1n) - (r1n - r1p))
 let offset_high_mv = 1000*((sh4p - sh4n) - (r4p - r4n))
 let offset_low_mv = 1000*((sl4p - sl4n) - (r4n - r4p))
 let offset_mid_mv = 1000*(sm4p - sm4n)
-let bracket_edge = (abs(mid[0]) gt 0.0799) + (abs(mid[1]) gt 0.0799) + (abs(mid[2]) gt 0.0249) + (abs(mid[3]) gt 0.0249) + (abs(mid[4]) gt 0.0249)
+let bracket_edge = (abs(mid[0]) gt 0.299) + (abs(mid[1]) gt 0.299) + (abs(mid[2]) gt 0.099) + (abs(mid[3]) gt 0.099) + (abs(mid[4]) gt 0.099)
 print offset_high_p1_mv offset_low_p1_mv offset_high_mv offset_low_mv offset_mid_mv bracket_edge
 .endc
 .end

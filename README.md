@@ -35,13 +35,41 @@ Register Q[4(i-1)+j] belongs to cycle i. j = 0 is CMP_HIGH above +s, j = 1 and 2
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from the full `signoff run signoff/sar7.toml` of this revision unless the row says otherwise. Offsets are untrimmed and codes are compared with ideal without gain or offset correction.
+Figures from the schematic (no block is drawn yet), from a full `signoff run signoff/sar7.toml` of the present cells, before the offset search range was widened. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| codes_typical: largest code error, 64 DC inputs | 1 LSB | 1 | | | met |
+| codes_corners: largest code error, 32 DC inputs | 1.5 LSB | 1 | 8 | 1 | missed at ss_cold, and the SIG-DAC is not yet extracted |
+| metastable_code: input 0.2 mV from the CMP_MID threshold | 2 LSB | 0 | 0 | 0 | met |
+| offset_sigma_cmp_low, mid, high (P4 step and VCM, 30 samples) | 6 mV | 3.17, 2.78, 3.08 | | | met, see below |
+| power_typical (VDD 0.48 mW, VREF and VCM 0.25 mW) | 0.8 mW | 0.73 | | | met; the 0.5 mW stretch row is missed |
+| sndr_nyquist, model_agreement, encoder rows | | | | | not built |
+| forced NCE in each of P1 to P4, code error | 1 LSB | 0 | 0 | 0 | met (own row) |
+| hand-over non-overlap | 100 ps | 246 | 480 | 129 | met (own row) |
+| sampled gain against the SIG-DAC unit | ±0.8 % | +0.31 | -0.34 | +0.47 | met (own row) |
+| REF-DAC threshold against SIG-DAC units, P2 / P3 / P4 | ±3 % | 2.1 / 1.6 / 1.5 | 1.7 / 0.9 / 0.2 | 2.1 / 1.6 / 1.5 | met (own rows) |
+| sampling switch resistance | 400 ohm | 113 to 121 over the corners | | | met (own row) |
+| comparator decision, 1 Vu | 1 ns | 0.58 | 1.16 | 0.40 | missed at ss_cold (own row) |
+| comparator offset sigma at the P1 step, low and high | 6 mV | 10.0, 9.2 | | | missed (own rows) |
+| sampling switch drain-source peak | 1.0 VDD | | 1.13 | | missed for about 30 ps (own row) |
+
+The offset sigmas above come from a run in which four of the 30 samples hit the edge of the bisection range, which the offset_search_bracketed row flagged, so they may read low. The range has since been widened; the figures of that run are in `doc/` once taken.
+
+The codes at ss_cold fail because the comparators kick their gates on the comparator buses by over 100 mV while the residue is still settling from the B2/A3 start levels (see `doc/design_notes.md`). The near-Nyquist sampling error of the whole sampler was 0.09 LSB at tt and 0.23 LSB at ss_cold with an earlier comparator (`sampler_dynamic`, `doc/sampling_notes.md`), and was not repeated on the present cells.
 
 Run times of the benches, one thread each, on the 8-core machine with up to eight runs at once:
 
-RUNTIME_TABLE
+| Bench | Runs a corner | Longest run | CPU time of a full run |
+|---|---|---|---|
+| dc_codes64 | 8 chunks at tt | 3.5 min | 28 min |
+| dc_codes32 | 4 chunks a corner | 3.9 min | 45 min |
+| metastable | 1 | 7.3 min | 20 min |
+| comparator_offset | 30 samples at tt | 2.9 min | 70 min |
+| power | 1 at tt | 5.8 min | 6 min |
+| forced_nce, handover, dac_ratio, comparator_decision, bootstrap_switch | 1 | 2.2 min | 18 min |
+
+The whole `signoff run` took 25 minutes of wall time on 8 cores (1,494 s). The offset search has since grown from 13 to 16 transients a sample, which adds about 15 minutes of CPU time.
 
 ## Set-up and use
 

@@ -61,3 +61,12 @@ At ss_cold the residue was still moving by 20 mV in the nanosecond before P1, wh
 A deck whose control block ran `run` evaluated its `.meas` lines twice, and the second pass printed `failed` for every `param` measure, which voided the run.
 
 - Fix: decks that only measure keep `set num_threads=1` in the control block and no `run`. Decks that write waveforms keep `run` and have no `.meas` lines.
+
+## Wrong first-cycle decisions at ss_cold (open)
+
+dc_codes32 at ss_cold reads 22 for the ideal codes 16 and 20 (chunk 0), and 105 for 109, 113 and 117 (chunk 3), in the full `signoff run` of this revision. tt and ff_hot stay within 1 LSB. A debug deck of two conversions at x = 20.66 and ss_cold showed two causes that add up in cycle 1:
+
+- The residue is still moving when P1 rises. The falling halves of B2 and A3 climb to VREF through the stacked pull-ups of their drivers, and the differential residue moved by 130 mV (about 9 LSB) between 8.25 ns and P1.
+- When the comparators fire, their SIG gates on the bus near 0.93 V are in strong inversion and pull CMPN down by 134 mV within 0.25 ns, while CMPP near 0.25 V barely moves. The isolation switch, about 370 ohm at that level and corner, cannot return the charge before the latch decides, so CMP_LOW took a residue of -48 LSB against its -32 LSB threshold as "above".
+
+Cycle 1 absorbs 10 LSB, which these two together exceed. Not yet fixed. The candidates are a lower-resistance isolation switch (which adds top-plate capacitance, so B3 would join the no-charge set as the SIG-DAC plan allows), smaller input devices or a kick-cancelling pair in the comparator, and stronger B2/A3 pull-ups with an earlier enable.
