@@ -42,7 +42,7 @@ Figures from the schematic (no block is drawn yet), from a full `signoff run sig
 | codes_typical: largest code error, 64 DC inputs | 1 LSB | 1 | | | met |
 | codes_corners: largest code error, 32 DC inputs | 1.5 LSB | 1 | 8 | 1 | missed at ss_cold, and the SIG-DAC is not yet extracted |
 | metastable_code: input 0.2 mV from the CMP_MID threshold | 2 LSB | 0 | 0 | 0 | met |
-| offset_sigma_cmp_low, mid, high (P4 step and VCM, 30 samples) | 6 mV | 3.17, 2.78, 3.08 | | | met, see below |
+| offset_sigma_cmp_low, mid, high (P4 step and VCM, 30 samples) | 6 mV | 3.17, 2.78, 3.08 | | | met |
 | power_typical (VDD 0.48 mW, VREF and VCM 0.25 mW) | 0.8 mW | 0.73 | | | met; the 0.5 mW stretch row is missed |
 | sndr_nyquist, model_agreement, encoder rows | | | | | not built |
 | forced NCE in each of P1 to P4, code error | 1 LSB | 0 | 0 | 0 | met (own row) |
@@ -51,10 +51,10 @@ Figures from the schematic (no block is drawn yet), from a full `signoff run sig
 | REF-DAC threshold against SIG-DAC units, P2 / P3 / P4 | ±3 % | 2.1 / 1.6 / 1.5 | 1.7 / 0.9 / 0.2 | 2.1 / 1.6 / 1.5 | met (own rows) |
 | sampling switch resistance | 400 ohm | 113 to 121 over the corners | | | met (own row) |
 | comparator decision, 1 Vu | 1 ns | 0.58 | 1.16 | 0.40 | missed at ss_cold (own row) |
-| comparator offset sigma at the P1 step, low and high | 6 mV | 10.0, 9.2 | | | missed (own rows) |
+| comparator offset sigma at the P1 step, low and high | 6 mV | 11.5, 9.6 | | | missed (own rows) |
 | sampling switch drain-source peak | 1.0 VDD | | 1.13 | | missed for about 30 ps (own row) |
 
-The offset sigmas above come from a run in which four of the 30 samples hit the edge of the bisection range, which the offset_search_bracketed row flagged, so they may read low. The range has since been widened; the figures of that run are in `doc/` once taken.
+In the full run four of the 30 offset samples hit the edge of the bisection range at the P1 step, which the offset_search_bracketed row flagged. The offset figures above come from a second run of `comparator_offset` with a wider range (`signoff sim signoff/sar7.toml comparator_offset --corner tt`, 30 samples), in which no search hit its edge. The P4 and VCM sigmas did not change.
 
 The codes at ss_cold fail because the comparators kick their gates on the comparator buses by over 100 mV while the residue is still settling from the B2/A3 start levels (see `doc/design_notes.md`). The near-Nyquist sampling error of the whole sampler was 0.09 LSB at tt and 0.23 LSB at ss_cold with an earlier comparator (`sampler_dynamic`, `doc/sampling_notes.md`), and was not repeated on the present cells.
 
