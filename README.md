@@ -35,7 +35,7 @@ Register Q[4(i-1)+j] belongs to cycle i. j = 0 is CMP_HIGH above +s, j = 1 and 2
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from a full `signoff run signoff/sar7.toml` of the present cells, before the offset search range was widened. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction.
+Figures from the schematic (no block is drawn yet), from the full `signoff run signoff/sar7.toml` that `.ci/run` made on a clean clone of this revision (1,541 s on 8 cores, last line SIGNOFF OPEN). The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Figures from the schematic (no block is drawn yet), from a full `signoff run sig
 | comparator offset sigma at the P1 step, low and high | 6 mV | 11.5, 9.6 | | | missed (own rows) |
 | sampling switch drain-source peak | 1.0 VDD | | 1.13 | | missed for about 30 ps (own row) |
 
-In the full run four of the 30 offset samples hit the edge of the bisection range at the P1 step, which the offset_search_bracketed row flagged. The offset figures above come from a second run of `comparator_offset` with a wider range (`signoff sim signoff/sar7.toml comparator_offset --corner tt`, 30 samples), in which no search hit its edge. The P4 and VCM sigmas did not change.
+An earlier run with a narrower offset search had four of the 30 samples end at the edge of the range at the P1 step, which the offset_search_bracketed row flagged. With the present range no search ends at its edge, and the P4 and VCM sigmas did not change. The hold droop of the sampling switch is 0.014 mV at ff_hot.
 
 The codes at ss_cold fail because the comparators kick their gates on the comparator buses by over 100 mV while the residue is still settling from the B2/A3 start levels (see `doc/design_notes.md`). The near-Nyquist sampling error of the whole sampler was 0.09 LSB at tt and 0.23 LSB at ss_cold with an earlier comparator (`sampler_dynamic`, `doc/sampling_notes.md`), and was not repeated on the present cells.
 
@@ -69,7 +69,7 @@ Run times of the benches, one thread each, on the 8-core machine with up to eigh
 | power | 1 at tt | 5.8 min | 6 min |
 | forced_nce, handover, dac_ratio, comparator_decision, bootstrap_switch | 1 | 2.2 min | 18 min |
 
-The whole `signoff run` took 25 minutes of wall time on 8 cores (1,494 s). The offset search has since grown from 13 to 16 transients a sample, which adds about 15 minutes of CPU time.
+The figures of this table come from the run before the offset search grew from 13 to 16 transients a sample, which added about 15 minutes of CPU time. The whole `signoff run` now takes 26 minutes of wall time on 8 cores, against an aim of 30 minutes for CI. On a 2-core machine it would take about three times as long.
 
 ## Set-up and use
 

@@ -43,6 +43,14 @@ The REF threshold against the SIG-DAC unit moved from -3.8 % at ss_cold to +6.1 
 - The SIG top plate carries three comparator gates, the isolation switch and the sampling-switch drain, which do not move with the MIM corner of about 17 %. The REF top plates carried two comparator gates and no switch.
 - Fix: a fourth comparator hangs its SIG gates on REFP and REFN, and the REF-DAC carries a replica of the isolation switch and of the sampling-switch drain. The ratio then stays within -2.2 to +2.2 % at the three corners before trimming.
 
+## VCM dragged by the comparator references
+
+With the final comparator, dc_codes64 at tt read 2 LSB low on the last input of several chunks (x = 95.2 read 93). Over nine conversions VCM fell by 12 mV in the first conversion and recovered by 1 to 3 mV a conversion (debug deck with VCM probed, tt).
+
+- CMP_MID's REF pair and the REF-bus dummy sat on VCM and kicked it at every decision, and the 24k divider with 3.6 pF recovered slowly. The REF-DAC buses reset to VCM, while the SIG buses follow the input common mode, and the comparator pairs sit near weak inversion, so a few mV between the two moved the P2 threshold by LSBs.
+- A bench that held VCM at 0.6 V through 1 ohm read the same chunk within 1 LSB, which confirmed the cause.
+- Fix: the comparator references sit on VCMC, an RC of about 30 ns from VCM, and the divider is 2 x 6k with 10 pF, so VCM recovers within a conversion. This costs 0.12 mW from VREF.
+
 ## Converter started from a floating operating point
 
 With P0 low at the operating point, the top plates and REF buses floated at 0.9 V. The first reset dumped their charge into VCM, which then recovered with the divider's 170 ns time constant and shifted every conversion of the run.
