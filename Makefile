@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CHUNK ?= 3
 
-GENERATED = build/cells/sigdac_array.spice build/cells/refdac.spice
+GENERATED = build/cells/sigdac_array.spice build/cells/sigdac_logic.spice build/cells/refdac.spice
 
 .PHONY: all deps netlists convert test pytest signoff corners sampling clean
 
@@ -20,7 +20,7 @@ netlists: $(GENERATED)
 $(GENERATED): sar7/arrays.py
 	$(PYTHON) -m sar7.arrays --out build/cells
 
-cells/sigdac_array.spice cells/refdac.spice: sar7/arrays.py
+cells/sigdac_array.spice cells/sigdac_logic.spice cells/refdac.spice: sar7/arrays.py
 	$(PYTHON) -m sar7.arrays --out cells
 
 # MAIN JOB

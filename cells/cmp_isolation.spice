@@ -1,13 +1,8 @@
-.subckt cmp_isolation TOPP TOPN CMPP CMPN VCM ISO ISOB RST RSTB VDD VSS
+.subckt cmp_isolation TOPP TOPN CMPP CMPN VCM ISO RST RSTB VDD VSS
 * ISOLATION
-* The comparators kick their gates by tens of fC when they fire. A switch of
-* about 100 ohm hands that charge to the 3 pF top plate within 20 ps, before
-* the latch has decided. Low-threshold devices, because at ss_cold a regular
-* pair leaves the top plate near 1 V with under 0.2 V of overdrive.
-xmisopn TOPP ISO CMPP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmisopp TOPP ISOB CMPP VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmisonn TOPN ISO CMPN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmisonp TOPN ISOB CMPN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* The top plate is the bootstrapped side, because it is the stiff node.
+xisop TOPP CMPP ISO VDD VSS bootstrap_switch
+xison TOPN CMPN ISO VDD VSS bootstrap_switch
 
 * RESET TO VCM
 * the buses end a conversion near VCM, so a small gate is enough

@@ -1,8 +1,10 @@
 .include "bootstrap_switch.spice"
 .include "sigdac_array.spice"
+.include "sigdac_logic.spice"
 .include "cmp_isolation.spice"
 .include "refdac.spice"
 .include "vcm_divider.spice"
+.include "mid_reference.spice"
 .include "comparator.spice"
 .include "dreg.spice"
 .include "decap.spice"
@@ -14,22 +16,36 @@ xbsp VINP TOPP SMP VDD VSS bootstrap_switch
 xbsn VINN TOPN SMP VDD VSS bootstrap_switch
 
 * SIG-DAC
-xdac TOPP TOPN VINP VINN SMP SMPB ISO ISOB Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 VREF VDD VSS sigdac_array
-xiso TOPP TOPN CMPP CMPN VCM ISO ISOB RST RSTB VDD VSS cmp_isolation
+xdac TOPP TOPN VINP VINN SMP SMPB Q0 G_P_A1L Q1 G_P_B1L Q4 G_P_A2L PU_P_B2U PD_P_B2U PU_P_B2L
++ PD_P_B2L PU_P_A3U PD_P_A3U PU_P_A3L PD_P_A3L Q9 G_P_B3L Q3 G_N_A1L Q2 G_N_B1L Q7 G_N_A2L PU_N_B2U
++ PD_N_B2U PU_N_B2L PD_N_B2L PU_N_A3U PD_N_A3U PU_N_A3L PD_N_A3L Q10 G_N_B3L VREF VDD VSS sigdac_array
+xdlog Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 ISO ISOB G_P_A1L G_P_B1L G_P_A2L PU_P_B2U PD_P_B2U
++ PU_P_B2L PD_P_B2L PU_P_A3U PD_P_A3U PU_P_A3L PD_P_A3L G_P_B3L G_N_A1L G_N_B1L G_N_A2L PU_N_B2U
++ PD_N_B2U PU_N_B2L PD_N_B2L PU_N_A3U PD_N_A3U PU_N_A3L PD_N_A3L G_N_B3L VDD VSS sigdac_logic
+xiso TOPP TOPN CMPP CMPN VCM ISO RST RSTB VDD VSS cmp_isolation
 
-* REFERENCES
-xref REFP REFN VCM RST RSTB ISO ISOB S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS refdac
-xvcm VREF VCM VCMC VDD VSS vcm_divider
+* REF-DAC
+* The REF side mirrors the SIG side: its top plates reset to VCM through a copy
+* of the sampling switch, and reach the REF gates through the same isolation
+* cell, so both sides carry the same pedestal, injection and kick.
+xref RTOPP RTOPN S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS refdac
+xbrp VCM RTOPP SMP VDD VSS bootstrap_switch
+xbrn VCM RTOPN SMP VDD VSS bootstrap_switch
+xisor RTOPP RTOPN REFP REFN VCM ISO RST RSTB VDD VSS cmp_isolation
+
+* COMMON MODE
+xvcm VREF VCM VSS vcm_divider
+xmid MIDP MIDN VCM RST RSTB VDD VSS mid_reference
 
 * COMPARATORS
 * CMP_LOW sees its REF pair crossed, so its OUTN says below -s.
-* CMP_MID's REF pair sits on the filtered VCMC, so its threshold is zero.
+* CMP_MID's REF gates sit on their own capacitors, reset to VCM in track.
 xcmph CMPP CMPN REFP REFN CLKC high_p high_n VDD VSS comparator
-xcmpm CMPP CMPN VCMC VCMC CLKC mid_p mid_n VDD VSS comparator
+xcmpm CMPP CMPN MIDP MIDN CLKC mid_p mid_n VDD VSS comparator
 xcmpl CMPP CMPN REFN REFP CLKC low_p low_n VDD VSS comparator
-* The REF buses see a fourth comparator's SIG gates, so that both DACs carry
-* the same gate loading and their units track over corners.
-xcmpd REFP REFN VCMC VCMC CLKC dummy_p dummy_n VDD VSS comparator
+* The dummy puts a third firing gate set on each REF bus, as the SIG buses
+* carry, so the kicks cancel at a HIGH or LOW trip. It stays clocked.
+xcmpd REFP REFN VCM VCM CLKC dummy_p dummy_n VDD VSS comparator
 
 * REGISTERS
 * cycle 1
