@@ -35,13 +35,13 @@ xisor RTOPP RTOPN REFP REFN VCM ISO RST RSTB VDD VSS cmp_isolation
 
 * COMMON MODE
 xvcm VREF VCM VSS vcm_divider
-xmid MIDP MIDN VCM RST RSTB VDD VSS mid_reference
+xmid MID VCM RST RSTB VDD VSS mid_reference
 
 * COMPARATORS
 * CMP_LOW sees its REF pair crossed, so its OUTN says below -s.
 * CMP_MID's REF gates sit on their own capacitors, reset to VCM in track.
 xcmph CMPP CMPN REFP REFN CLKC high_p high_n VDD VSS comparator
-xcmpm CMPP CMPN MIDP MIDN CLKC mid_p mid_n VDD VSS comparator
+xcmpm CMPP CMPN MID MID CLKC mid_p mid_n VDD VSS comparator
 xcmpl CMPP CMPN REFN REFP CLKC low_p low_n VDD VSS comparator
 * The dummy puts a third firing gate set on each REF bus, as the SIG buses
 * carry, so the kicks cancel at a HIGH or LOW trip. It stays clocked.

@@ -1,14 +1,21 @@
 .subckt vcm_divider VREF VCM VSS
 * DIVIDER
-* 2 x 30k of poly, 20 uA from VREF. The resets draw little from VCM, because
-* every node they return to VCM ends a conversion within millivolts of it.
-xrtop VREF VCM VSS sky130_fd_pr__res_high_po w=0.35 l=33
-xrbot VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=33
+* About 2 x 10k of poly, 60 uA from VREF. Every reset of a REF-DAC top plate
+* returns it to VCM from a level that the isolation switch and the kicks have
+* pulled about 9 mV low, which draws 2 uA on average at 30 MS/s. The top leg
+* is shorter by that drop, so VCM sits at VREF/2 when the REF resets open.
+xrtop VREF VCM VSS sky130_fd_pr__res_high_po w=0.35 l=10.3
+xrbot VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11
 
 * DECOUPLING
-* about 5 pF of MIM to VSS, so neither VDD bounce nor a channel RC reaches VCM
+* about 10 pF of MIM to VSS, so neither VDD bounce nor a channel RC reaches
+* VCM, and a reset dips it by under 10 mV
 xc1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc3 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc4 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc5 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc6 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc7 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc8 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends vcm_divider

@@ -15,7 +15,11 @@ CLOCK = "v(p0)"
 SUPPLY = "v(vdd_pin)"
 REGISTERS = tuple(f"v(q{index})" for index in range(REGISTER_COUNT))
 
+INPUT_COLUMNS = ("v(vref_src)", "v(vinp_s)", "v(vinn_s)")
+MID_SCALE = 64
+
 READ_BEFORE_EDGE = 0.2e-9
+TRACK_READ = 5e-9  # input read this long after P0 rises, while the converter tracks
 EDGE_LEVEL = 0.5
 REARM_LEVEL = 0.3  # p0 must fall this low before another rising edge counts
 LOW_LEVEL = 0.3
@@ -150,3 +154,21 @@ def read_conversions(path):
     if not conversions:
         raise RunFileError(f"{path}: {len(edges)} p0 rising edges, so no conversion ended in the run")
     return conversions
+
+
+def sampled_inputs(path):
+    """Input of each conversion in LSB from the bottom of the range, read from the bench's own sources."""
+    columns = read_wrdata(path)
+    missing = [name for name in INPUT_COLUMNS if name not in columns]
+    if missing:
+        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+
+    time = columns[TIME]
+    edges = rising_edges(time, columns[CLOCK], columns[SUPPLY])
+    positions = []
+    for edge in edges[:-1]:
+        instant = edge + TRACK_READ
+        vref = np.interp(instant, time, columns["v(vref_src)"])
+        vin = np.interp(instant, time, columns["v(vinp_s)"]) - np.interp(instant, time, columns["v(vinn_s)"])
+        positions.append(vin / (2 * vref / 128) + MID_SCALE)
+    return positions

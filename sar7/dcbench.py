@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -6,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from sar7 import inputs
-from sar7.codes import RunFileError, convert, read_conversions
+from sar7.codes import MID_SCALE, RunFileError, convert, read_conversions, sampled_inputs
 
-MID_SCALE = 64
+# The PWL sources are exact, so an applied input further than this from its
+# place in the set means the deck applied another set.
+POSITION_TOLERANCE_LSB = 0.01
 
 
 def chunk_number(argument, environ):
@@ -42,14 +45,28 @@ def figures(codes, ideal, positions, nce_count):
     }
 
 
-def measure(set_size, chunk, path):
-    ideal = inputs.chunk_ideal_codes(set_size, chunk)
-    positions = inputs.chunk_positions(set_size, chunk)
+def applied_positions(set_size, chunk, path):
+    """Inputs the deck applied, checked against the set; the first conversion is discarded."""
+    wanted = inputs.chunk_positions(set_size, chunk)
+    applied = sampled_inputs(path)[1:]
+    if len(applied) != len(wanted):
+        raise RunFileError(f"{path}: {len(applied)} applied inputs after the first, expected {len(wanted)}")
+    for number, (x, target) in enumerate(zip(applied, wanted), start=1):
+        if abs(x - target) > POSITION_TOLERANCE_LSB:
+            raise RunFileError(f"{path}: conversion {number} sampled x = {x:.4f} LSB, "
+                               f"but input {number} of chunk {chunk} is at {target:.4f}")
+    return applied
 
+
+def measure(set_size, chunk, path):
     # The first conversion after start is discarded.
     conversions = [convert(registers) for registers in read_conversions(path)][1:]
-    if len(conversions) != len(ideal):
-        raise RunFileError(f"{path}: {len(conversions)} conversions after the first, expected {len(ideal)}")
+    expected = len(inputs.chunk_positions(set_size, chunk))
+    if len(conversions) != expected:
+        raise RunFileError(f"{path}: {len(conversions)} conversions after the first, expected {expected}")
+
+    positions = applied_positions(set_size, chunk, path)
+    ideal = [math.floor(x) for x in positions]
 
     codes = [conversion.code for conversion in conversions]
     nce_count = sum(conversion.nce for conversion in conversions)

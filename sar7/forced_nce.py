@@ -6,30 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sar7.codes import (CLOCK, SUPPLY, TIME, RunFileError, convert, read_conversions, read_wrdata,
-                        rising_edges)
+from sar7.codes import RunFileError, convert, read_conversions, sampled_inputs
 
-MID_SCALE = 64
 CASE_COUNT = 4
-TRACK_READ = 5e-9  # input read this long after P0 rises, while the converter tracks
-INPUT_COLUMNS = ("v(vref_src)", "v(vinp_s)", "v(vinn_s)")
-
-
-def sampled_inputs(path):
-    columns = read_wrdata(path)
-    missing = [name for name in INPUT_COLUMNS if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
-
-    time = columns[TIME]
-    edges = rising_edges(time, columns[CLOCK], columns[SUPPLY])
-    positions = []
-    for edge in edges[:-1]:
-        instant = edge + TRACK_READ
-        vref = np.interp(instant, time, columns["v(vref_src)"])
-        vin = np.interp(instant, time, columns["v(vinp_s)"]) - np.interp(instant, time, columns["v(vinn_s)"])
-        positions.append(vin / (2 * vref / 128) + MID_SCALE)
-    return positions
 
 
 # Case k is conversion k, with CMP_MID forced undecided in cycle k.

@@ -119,13 +119,63 @@ def forced_cases():
     }
 
 
+# COMMON-MODE RUNS
+
+CM_NAMES = ["time", "v(p0)", "v(xdut.clkc)", "v(vdd_pin)", "v(xdut.cmpp)", "v(xdut.cmpn)",
+            "v(xdut.refp)", "v(xdut.refn)", "v(xdut.mid)"]
+# SIG less REF and SIG less MID at the eight compares after the first conversion, in mV
+CM_REF_MV = [0.5, -1.0, 2.5, 0.0, -0.5, -3.5, 1.0, 0.25]
+CM_MID_MV = [-0.2, 4.25, 0.0, -1.5, 0.5, -4.0, 0.0, 0.0]
+
+
+def cm_columns(ref_mv, mid_mv, conversions=4, skip_edge=None):
+    period, step = 33.33e-9, 5e-12
+    time = np.arange(0, (conversions - 1) * period + 2e-9, step)
+    p0 = np.where((time % period) < 7.33e-9, VDD, 0.0)
+    clock = np.zeros_like(time)
+    edges = []
+    for number in range(conversions):
+        for cycle in range(4):
+            start = number * period + 9.33e-9 + 6e-9 * cycle
+            if (number, cycle) == skip_edge:
+                continue
+            clock[(time >= start) & (time < start + 3e-9)] = VDD
+            edges.append(start)
+    columns = {"time": time, "v(p0)": p0, "v(xdut.clkc)": clock, "v(vdd_pin)": np.full(len(time), VDD)}
+    signal = 0.6 + 0.0004 * np.sin(time * 1e9)  # the SIG common mode moves; only differences count
+    residue = 0.3 * np.cos(time * 3e8)
+    reference = signal.copy()
+    middle = signal.copy()
+    # the levels of compare k hold from 1 ns before its edge to 1 ns after
+    compares = [edge for edge in edges if period < edge < (conversions - 1) * period]
+    for edge, ref, mid in zip(compares, ref_mv, mid_mv):
+        window = (time > edge - 1e-9) & (time < edge + 1e-9)
+        reference[window] -= ref / 1000
+        middle[window] -= mid / 1000
+    columns["v(xdut.cmpp)"] = signal + residue / 2
+    columns["v(xdut.cmpn)"] = signal - residue / 2
+    columns["v(xdut.refp)"] = reference + 0.1
+    columns["v(xdut.refn)"] = reference - 0.1
+    columns["v(xdut.mid)"] = middle
+    return columns
+
+
+def cm_check_cases():
+    return {
+        "cm_check.txt": wrdata_text(cm_columns(CM_REF_MV, CM_MID_MV), CM_NAMES),
+        "cm_check_reversed.txt": wrdata_text(cm_columns(CM_REF_MV[::-1], CM_MID_MV[::-1]), CM_NAMES),
+        "cm_check_missing_edge.txt": wrdata_text(cm_columns(CM_REF_MV, CM_MID_MV, skip_edge=(2, 1)), CM_NAMES),
+        "cm_check_no_mid.txt": wrdata_text(cm_columns(CM_REF_MV, CM_MID_MV), CM_NAMES[:-1]),
+    }
+
+
 def main(directory=CASES):
     directory = Path(directory)
     for folder, files in metastable_cases().items():
         (directory / folder).mkdir(parents=True, exist_ok=True)
         for name, text in files.items():
             (directory / folder / name).write_text(text)
-    for name, text in forced_cases().items():
+    for name, text in {**forced_cases(), **cm_check_cases()}.items():
         (directory / name).write_text(text)
 
 

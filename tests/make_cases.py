@@ -15,6 +15,7 @@ RESET_DELAY = 0.15e-9
 TAIL = 2e-9
 REGISTERS = [f"v(q{index})" for index in range(16)]
 NAMES = ["time", "v(p0)", "v(vdd_pin)"] + REGISTERS
+INPUT_NAMES = ["v(vref_src)", "v(vinp_s)", "v(vinn_s)"]
 
 NCE_AT_60 = registers_for_levels([2, 0, 1])[:12] + bits("0110")  # levels 2, 0, 1 and an NCE in cycle 4
 
@@ -62,6 +63,25 @@ def logic_run(register_sets, vdd=1.8, **options):
     return run_columns([[bit * vdd for bit in registers] for registers in register_sets], vdd, **options)
 
 
+# Conversion n's input is held from 12.5 ns into conversion n - 1, as the DC decks do.
+def with_positions(columns, positions, vref=1.2):
+    points = []
+    for number, x in enumerate(positions):
+        start = 0 if number == 0 else (number - 1) * PERIOD + 12.5e-9
+        volts = (x - 64) * 2 * vref / 128
+        points += [(start, volts), (number * PERIOD + 12e-9, volts)]
+    vin = np.interp(columns["time"], [time for time, _ in points], [value for _, value in points])
+    columns["v(vref_src)"] = np.full(len(columns["time"]), vref)
+    columns["v(vinp_s)"] = vref / 2 + vin / 2
+    columns["v(vinn_s)"] = vref / 2 - vin / 2
+    return columns
+
+
+def chunk_positions(set_size, chunk):
+    step = 1 if set_size == 64 else 2
+    return [0.5 + 127 * k / 63 for k in range(step * 8 * chunk, step * 8 * (chunk + 1), step)]
+
+
 # CASES
 
 def good_cases():
@@ -78,8 +98,10 @@ def good_cases():
     return {
         "three_conversions.txt": wrdata_text(logic_run(three), shuffled),
         "p0_high_at_start.txt": wrdata_text(logic_run(high_start, p0_high_at_start=True)),
-        "chunk64_3.txt": wrdata_text(logic_run(chunk64_3)),
-        "chunk32_3.txt": wrdata_text(logic_run(chunk32_3, vdd=1.62)),
+        "chunk64_3.txt": wrdata_text(with_positions(logic_run(chunk64_3), [64.5] + chunk_positions(64, 3)),
+                                     NAMES + INPUT_NAMES),
+        "chunk32_3.txt": wrdata_text(with_positions(logic_run(chunk32_3, vdd=1.62), [64.5] + chunk_positions(32, 3)),
+                                     NAMES + INPUT_NAMES),
     }
 
 
@@ -99,7 +121,15 @@ def bad_cases():
     singlescale_off = "".join(f" {name:<15}" for name in ["time", "v(p0)", "time", "v(vdd_pin)"]) + "\n"
     singlescale_off += " 0.00000000e+00  0.00000000e+00  0.00000000e+00  1.80000000e+00 \n" * 3
 
+    # the same codes, but the deck applied code centres, which hide errors under half an LSB
+    centres = [64.5] + [int(x) + 0.5 for x in chunk_positions(32, 3)]
+    chunk32_3 = [[0] * 16] + [ideal_registers(code + 0.5) for code in (97, 101, 105, 109, 113, 117, 121, 125)]
+    no_inputs = [[0] * 16] + [ideal_registers(code + 0.5) for code in (97, 101, 105, 109, 113, 117, 121, 125)]
+
     return {
+        "chunk32_3_centres.txt": wrdata_text(with_positions(logic_run(chunk32_3, vdd=1.62), centres),
+                                             NAMES + INPUT_NAMES),
+        "chunk32_3_no_inputs.txt": wrdata_text(logic_run(no_inputs, vdd=1.62)),
         "empty.txt": "",
         "header_only.txt": lines[0],
         "one_row.txt": "".join(lines[:2]),

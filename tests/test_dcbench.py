@@ -112,6 +112,12 @@ def test_chunk_argument_overrides_environment(capsys):
     (["--set", "64", "--data", "absent.txt", "--chunk", "0"], {"SIGNOFF_DIR": str(CASES)}, "absent.txt"),
     (["--set", "64", "--data", "truncated.txt", "--chunk", "0"], {"SIGNOFF_DIR": str(CASES)}, "truncated.txt"),
     (["--set", "64", "--data", "undecided.txt", "--chunk", "0"], {"SIGNOFF_DIR": str(CASES)}, "undecided"),
+    (["--set", "32", "--data", "chunk32_3_centres.txt", "--chunk", "3"], {"SIGNOFF_DIR": str(CASES)},
+     "sampled x = 97.5000 LSB, but input 1 of chunk 3 is at 97.2619"),
+    (["--set", "32", "--data", "chunk32_3_no_inputs.txt", "--chunk", "3"], {"SIGNOFF_DIR": str(CASES)},
+     "missing columns v(vref_src) v(vinp_s) v(vinn_s)"),
+    (["--set", "32", "--data", "chunk32_3.txt", "--chunk", "2"], {"SIGNOFF_DIR": str(CASES)},
+     "input 1 of chunk 2 is at"),
 ])
 def test_errors(argv, environ, message, capsys):
     status, out, err = run(argv, environ, capsys)
