@@ -17,14 +17,15 @@ xbclkb clkc_pre clkc_b VDD VSS pl_inv x=3
 xbclk clkc_b CLKC VDD VSS pl_inv x=8
 
 * HAND-OVER
-* SMP and RST come from equal buffers, so SMP alone is sensed for the hold
-* side. Track waits for ISO and ISOB both, through two extra gates, because
-* it has time to spare. The hand-over bench measures every net.
+* Hold waits for SMP low and for RSTB high, the last of the track switches to
+* open. Track waits for ISO and ISOB both, through two extra gates, because it
+* has time to spare. The hand-over bench measures every net.
 xnsmp p0_n iso_any smp_pre VDD VSS pl_nor2 x=2
 xsisob ISOB isob_n VDD VSS pl_inv x=1
 xsiso ISO isob_n iso_any_n VDD VSS pl_nor2 x=1
 xsiso2 iso_any_n iso_any VDD VSS pl_inv x=1
-xniso P0 SMP iso_pre VDD VSS pl_nor2 x=4
+xsrstb RSTB rstb_n VDD VSS pl_inv x=1
+xniso P0 SMP rstb_n iso_pre VDD VSS pl_nor3 x=4
 
 * track side
 xismp smp_pre smp_n VDD VSS pl_inv x=2
@@ -108,6 +109,15 @@ xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*x} l=0.15 ad={0.1885*x} as={0.18
 xpa mid A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={4.0*x+0.58} ps={4.0*x+0.58}
 xpb Y B mid VDD sky130_fd_pr__pfet_01v8_hvt w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={4.0*x+0.58} ps={4.0*x+0.58}
 .ends pl_nor2
+
+.subckt pl_nor3 A B C Y VDD VSS x=1
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*x} l=0.15 ad={0.1885*x} as={0.1885*x} pd={1.3*x+0.58} ps={1.3*x+0.58}
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*x} l=0.15 ad={0.1885*x} as={0.1885*x} pd={1.3*x+0.58} ps={1.3*x+0.58}
+xnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*x} l=0.15 ad={0.1885*x} as={0.1885*x} pd={1.3*x+0.58} ps={1.3*x+0.58}
+xpa m1 A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={3.0*x} l=0.15 ad={0.87*x} as={0.87*x} pd={6.0*x+0.58} ps={6.0*x+0.58}
+xpb m2 B m1 VDD sky130_fd_pr__pfet_01v8_hvt w={3.0*x} l=0.15 ad={0.87*x} as={0.87*x} pd={6.0*x+0.58} ps={6.0*x+0.58}
+xpc Y C m2 VDD sky130_fd_pr__pfet_01v8_hvt w={3.0*x} l=0.15 ad={0.87*x} as={0.87*x} pd={6.0*x+0.58} ps={6.0*x+0.58}
+.ends pl_nor3
 
 * Four P inputs never rise together, so the series pull-up only has to be
 * fast on the falling edge of a phase, when CLKC resets the comparators.
