@@ -19,19 +19,28 @@ set wr_vecnames
 
 * BISECTION
 * Each run stops 0.4 ns after P1 of conversion 1 falls (tconv + 12.8 ns), where
-* DREG1 of cycle 1 holds the decision. Conversion 0 is discarded. alterparam
-* gets the offset as text of six digits, so the input is recorded from the
-* sources themselves.
-let steps = 14
-let low = -1
-let high = 1
+* DREG1 and DREG2 of cycle 1 hold the decision. Conversion 0 is discarded.
+* The first search finds where DREG1 sets, the second, within 1.1 mV below,
+* where DREG2 stops setting; the undecided band lies between. alterparam gets
+* the offset as text of six digits, so the input is recorded from the sources.
+let steps = 18
+let first_steps = 11
+let low = -0.5
+let high = 0.5
+let search = vector(steps)
 let tried = vector(steps)
 let input_end = vector(steps)
 let q1_end = vector(steps)
 let q2_end = vector(steps)
 let vdd_end = vector(steps)
+let upper = 0
 let step = 0
 dowhile step lt steps
+  if step eq first_steps
+    let upper = (low + high)/2
+    let low = upper - 0.06
+    let high = upper
+  end
   let middle = (low + high)/2
   alterparam offset = $&middle
   reset
@@ -52,15 +61,25 @@ dowhile step lt steps
   let q2_end[step] = q2_now
   let vdd_end[step] = vdd_now
   echo bisection step $&step offset $&middle LSB q1 $&q1_now V q2 $&q2_now V
-  if q1_now gt vdd_now/2
-    let high = middle
+  if step lt first_steps
+    let search[step] = 1
+    if q1_now gt vdd_now/2
+      let high = middle
+    else
+      let low = middle
+    end
   else
-    let low = middle
+    let search[step] = 2
+    if q2_now gt vdd_now/2
+      let low = middle
+    else
+      let high = middle
+    end
   end
   destroy $curplot
   let step = step + 1
 end
-let threshold = (low + high)/2
+let threshold = (upper + (low + high)/2)/2
 
 * CONVERSIONS
 * Two conversions a run, and the first is discarded.
@@ -83,11 +102,12 @@ destroy $curplot
 setplot new
 let row = vector(steps)
 setscale row
+let search_number = search
 let offset_lsb = tried
 let input_mv = input_end
 let q1_v = q1_end
 let q2_v = q2_end
 let vdd_v = vdd_end
-wrdata bisection.dat offset_lsb input_mv q1_v q2_v vdd_v
+wrdata bisection.dat search_number offset_lsb input_mv q1_v q2_v vdd_v
 .endc
 .end

@@ -13,28 +13,60 @@ SHIFT_MV = 0.2
 SHIFT_TOLERANCE_MV = 0.005
 BRACKET_LIMIT_MV = 0.01
 
+BAND_LIMIT_MV = 1.0
+
 BISECTION_FILE = "bisection.dat"
 CODES_FILES = {+1: "codes_plus.dat", -1: "codes_minus.dat"}
-BISECTION_COLUMNS = ("input_mv", "q1_v", "vdd_v")
+BISECTION_COLUMNS = ("search_number", "input_mv", "q1_v", "q2_v", "vdd_v")
 INPUT_COLUMNS = ("v(vref_src)", "v(vinp_s)", "v(vinn_s)")
 
 
 # BISECTION
 
-def threshold(inputs_mv, q1_volts, vdd_volts):
-    above = [q1 > vdd / 2 for q1, vdd in zip(q1_volts, vdd_volts)]
-    highest_below = max((vin for vin, flag in zip(inputs_mv, above) if not flag), default=None)
-    lowest_above = min((vin for vin, flag in zip(inputs_mv, above) if flag), default=None)
-    if highest_below is None or lowest_above is None:
-        side = "above" if lowest_above is not None else "below"
-        raise RunFileError(f"every bisection step read DREG1 {side} the threshold, so no flip was bracketed")
-    if highest_below >= lowest_above:
-        raise RunFileError(f"DREG1 read below at {highest_below:.6f} mV but above at {lowest_above:.6f} mV, "
-                           "so the steps do not order into one threshold")
-    width = lowest_above - highest_below
+def edge(inputs_mv, flags, register, meaning):
+    """The input where a register's reading changes, from steps that read it below and above."""
+    clear = [vin for vin, flag in zip(inputs_mv, flags) if not flag]
+    set_ = [vin for vin, flag in zip(inputs_mv, flags) if flag]
+    if not clear or not set_:
+        state = "set" if set_ else "clear"
+        raise RunFileError(f"every step read {register} {state}, so no flip of the {meaning} edge was bracketed")
+    if meaning == "upper":
+        below, above = max(clear), min(set_)
+    else:
+        below, above = max(set_), min(clear)
+    if below >= above:
+        raise RunFileError(f"{register} read {'clear' if meaning == 'upper' else 'set'} at {below:.6f} mV but "
+                           f"not at {above:.6f} mV, so the steps do not order into one edge")
+    width = above - below
     if width > BRACKET_LIMIT_MV:
-        raise RunFileError(f"the bracket is {width * 1000:.2f} uV wide, more than {BRACKET_LIMIT_MV * 1000:.0f} uV")
-    return (highest_below + lowest_above) / 2, width
+        raise RunFileError(f"the {meaning} bracket is {width * 1000:.2f} uV wide, "
+                           f"more than {BRACKET_LIMIT_MV * 1000:.0f} uV")
+    return (below + above) / 2, width
+
+
+def threshold(searches, inputs_mv, q1_volts, q2_volts, vdd_volts):
+    """Middle of CMP_MID's undecided band, the band's width, and the wider of the two brackets.
+
+    The upper edge is where DREG1 (above) sets, the lower edge where DREG2
+    (below) stops setting. Search 1 steers by DREG1 and search 2 by DREG2, but
+    both edges are read from every step, because the first search's steps
+    above its edge also bound the second edge from above.
+    """
+    searches = [float(number) for number in searches]
+    if set(searches) != {1, 2} or searches != sorted(searches):
+        raise RunFileError("the bisection file must hold the steps of search 1 (DREG1) and then search 2 (DREG2)")
+
+    upper, upper_width = edge(inputs_mv, [q1 > vdd / 2 for q1, vdd in zip(q1_volts, vdd_volts)], "DREG1", "upper")
+    below = [q2 > vdd / 2 for q2, vdd in zip(q2_volts, vdd_volts)]
+    if not any(below):
+        lowest = min(inputs_mv)
+        raise RunFileError(f"DREG2 never set down to {upper - lowest:.3f} mV below the DREG1 edge, "
+                           f"so the undecided band is wider than {BAND_LIMIT_MV:g} mV")
+    lower, lower_width = edge(inputs_mv, below, "DREG2", "lower")
+    band = upper - lower
+    if abs(band) > BAND_LIMIT_MV:
+        raise RunFileError(f"the undecided band is {band:.3f} mV wide, more than {BAND_LIMIT_MV:g} mV")
+    return (upper + lower) / 2, band, max(upper_width, lower_width)
 
 
 def read_bisection(path):
@@ -73,7 +105,7 @@ def ideal_code(input_mv, vref):
 
 def measure(directory):
     directory = Path(directory)
-    threshold_mv, width_mv = read_bisection(directory / BISECTION_FILE)
+    threshold_mv, band_mv, width_mv = read_bisection(directory / BISECTION_FILE)
 
     results = {}
     for sign, name in CODES_FILES.items():
@@ -90,6 +122,7 @@ def measure(directory):
     return {
         "threshold_mv": threshold_mv,
         "bracket_uv": width_mv * 1000,
+        "band_uv": band_mv * 1000,
         "max_error_lsb": max(abs(error) for error in errors),
         "codes": results,
     }
@@ -122,6 +155,7 @@ def main(argv=None, environ=None):
 
     print(describe(results["codes"]))
     print(f"bracket: {results['bracket_uv']:.2f} uV")
+    print(f"undecided_band_uv = {results['band_uv']:.2f}")
     print(f"threshold_mv = {results['threshold_mv']:.5f}")
     print(f"max_error_lsb = {results['max_error_lsb']}")
     return 0

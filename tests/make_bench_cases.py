@@ -12,23 +12,31 @@ VDD = 1.8
 VREF = 1.2
 LSB_MV = 2 * VREF / 128 * 1000
 THRESHOLD_MV = 0.1234
-BISECTION_NAMES = ["row", "offset_lsb", "input_mv", "q1_v", "q2_v", "vdd_v"]
+BISECTION_NAMES = ["search_number", "row", "offset_lsb", "input_mv", "q1_v", "q2_v", "vdd_v"]
 INPUT_NAMES = ["v(vref_src)", "v(vinp_s)", "v(vinn_s)"]
 
 
 # METASTABLE RUN FOLDERS
 
-def bisection_columns(threshold_mv, steps=14):
-    low, high = -LSB_MV, LSB_MV
+def bisection_columns(threshold_mv, band_mv=0.0003, first_steps=11, steps=18, disorder=None):
+    """Both searches of the deck against a converter whose undecided band is centred on threshold_mv."""
+    upper_edge, lower_edge = threshold_mv + band_mv / 2, threshold_mv - band_mv / 2
+    low, high = -LSB_MV / 2, LSB_MV / 2
     rows = []
     for step in range(steps):
+        if step == first_steps:
+            upper = (low + high) / 2
+            low, high = upper - 0.06 * LSB_MV, upper
         middle = (low + high) / 2
-        above = middle > threshold_mv
-        rows.append((step, middle / LSB_MV, middle, VDD * above, VDD * (not above), VDD))
-        if above:
-            high = middle
+        above, below = middle > upper_edge, middle < lower_edge
+        if step == disorder:
+            above, below = not above, not below
+        search = 1 if step < first_steps else 2
+        rows.append((search, step, middle / LSB_MV, middle, VDD * above, VDD * below, VDD))
+        if search == 1:
+            high, low = (middle, low) if above else (high, middle)
         else:
-            low = middle
+            low, high = (middle, high) if below else (low, middle)
     return {name: np.array(values, dtype=float) for name, values in zip(BISECTION_NAMES, zip(*rows))}
 
 
@@ -62,13 +70,19 @@ def metastable_cases():
     disordered = bisection_columns(THRESHOLD_MV)
     disordered["q1_v"][3] = VDD - disordered["q1_v"][3]
     no_flip = bisection_columns(-30.0)
+    low_disordered = bisection_columns(THRESHOLD_MV)
+    low_disordered["q2_v"][14] = VDD - low_disordered["q2_v"][14]
 
     folders = {
         "metastable_minus_worst": metastable_folder(64, 61),
         "metastable_plus_worst": metastable_folder(65, 63),
         "metastable_no_flip": metastable_folder(64, 63, no_flip),
         "metastable_disordered": metastable_folder(64, 63, disordered),
-        "metastable_wide": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, steps=8)),
+        "metastable_wide": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, first_steps=8, steps=15)),
+        "metastable_band": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, band_mv=0.8)),
+        "metastable_band_over": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, band_mv=1.04)),
+        "metastable_band_beyond": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, band_mv=1.6)),
+        "metastable_low_disordered": metastable_folder(64, 63, low_disordered),
         "metastable_off_threshold": metastable_folder(64, 63, plus_shift_mv=0.4),
         "metastable_one_conversion": metastable_folder(64, 63, minus_conversions=1),
     }

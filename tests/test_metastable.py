@@ -33,25 +33,53 @@ def test_cases_are_current(tmp_path):
 
 # THRESHOLD
 
-def test_threshold_between_last_steps():
-    inputs = [0.0, 1.0, 0.5, 0.25, 0.375, 0.3125]
-    q1 = [0.0, 1.8, 1.8, 0.0, 1.8, 0.0]
-    vdd = [1.8] * 6
-    with pytest.raises(RunFileError, match="62.50 uV wide"):
-        metastable.threshold(inputs, q1, vdd)
+def test_edges_between_last_steps():
+    searches = [1] * 6 + [2] * 3
+    inputs = [0.0, 1.0, 0.5, 0.25, 0.375, 0.3125] + [0.3075, 0.3100, 0.3088]
+    q1 = [0.0, 1.8, 1.8, 0.0, 1.8, 0.0] + [0.0, 0.0, 0.0]
+    q2 = [1.8, 0.0, 0.0, 1.8, 0.0, 0.0] + [1.8, 0.0, 0.0]
+    with pytest.raises(RunFileError, match="upper bracket is 62.50 uV wide"):
+        metastable.threshold(searches, inputs, q1, q2, [1.8] * 9)
 
     finer = [0.3125 + 0.001 * step for step in range(1, 8)]
-    middle, width = metastable.threshold(inputs + finer, q1 + [0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 1.8], vdd + [1.8] * 7)
-    assert middle == pytest.approx(0.315)
-    assert width == pytest.approx(0.001)
+    searches = [1] * 13 + [2] * 3
+    inputs = inputs[:6] + finer + inputs[6:]
+    q1 = q1[:6] + [0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 1.8] + q1[6:]
+    q2 = q2[:6] + [0.0] * 7 + q2[6:]
+    middle, band, width = metastable.threshold(searches, inputs, q1, q2, [1.8] * 16)
+    assert band == pytest.approx(0.315 - 0.30815)
+    assert middle == pytest.approx((0.315 + 0.30815) / 2)
+    assert width == pytest.approx(0.0013)
+
+
+def test_band_in_both_orders():
+    # DREG2 still sets above the DREG1 edge: both registers set, a band of the other sign
+    searches = [1, 1, 1, 2, 2]
+    inputs = [0.0, 0.004, 0.002, 0.010, 0.011]
+    q1 = [0, 1.8, 1.8, 1.8, 1.8]
+    q2 = [1.8, 1.8, 1.8, 1.8, 0]
+    middle, band, _ = metastable.threshold(searches, inputs, q1, q2, [1.8] * 5)
+    assert band == pytest.approx(0.001 - 0.0105)
+    assert middle == pytest.approx((0.001 + 0.0105) / 2)
 
 
 def test_threshold_reads_at_half_supply():
-    inputs = [-0.004, 0.004]
-    middle, _ = metastable.threshold(inputs, [0.85, 0.85], [1.8, 1.62])
-    assert middle == pytest.approx(0.0)
-    with pytest.raises(RunFileError, match="every bisection step read DREG1 below"):
-        metastable.threshold(inputs, [0.85, 0.85], [1.8, 1.8])
+    searches = [1, 1, 2, 2]
+    inputs = [-0.004, 0.004, -0.006, -0.002]
+    q1 = [0.85, 0.85, 0, 0]
+    q2 = [1.8, 0, 0.85, 0.7]
+    middle, band, _ = metastable.threshold(searches, inputs, q1, q2, [1.8, 1.62, 1.62, 1.8])
+    assert middle == pytest.approx(-0.001)
+    assert band == pytest.approx(0.004)
+    with pytest.raises(RunFileError, match="every step read DREG1 clear"):
+        metastable.threshold(searches, inputs, q1, q2, [1.8] * 4)
+
+
+def test_search_numbers_required():
+    with pytest.raises(RunFileError, match="search 1"):
+        metastable.threshold([1, 1, 3], [0.0, 1.0, 0.5], [0, 1.8, 1.8], [1.8, 0, 0], [1.8] * 3)
+    with pytest.raises(RunFileError, match="search 1"):
+        metastable.threshold([1, 2, 1], [0.0, 1.0, 0.5], [0, 1.8, 1.8], [1.8, 0, 0], [1.8] * 3)
 
 
 def test_ideal_code():
@@ -78,10 +106,13 @@ def test_known_runs(folder, codes, worst, capsys):
 
 
 @pytest.mark.parametrize("folder, message", [
-    ("metastable_no_flip", "every bisection step read DREG1 above"),
-    ("metastable_disordered", "do not order into one threshold"),
-    ("metastable_wide", "146.48 uV wide"),
-    ("metastable_off_threshold", "+0.4009 mV from the threshold"),
+    ("metastable_no_flip", "every step read DREG1 set, so no flip of the upper edge"),
+    ("metastable_disordered", "DREG1 read clear at 1.171875 mV but not at 0.128174 mV"),
+    ("metastable_wide", "the upper bracket is 45.41 uV wide"),
+    ("metastable_band_over", "the undecided band is 1.042 mV wide, more than 1 mV"),
+    ("metastable_band_beyond", "DREG2 never set down to 1.116 mV below the DREG1 edge"),
+    ("metastable_low_disordered", "DREG2 read set at"),
+    ("metastable_off_threshold", "+0.3998 mV from the threshold"),
     ("metastable_one_conversion", "1 conversions, expected 2"),
     ("metastable_truncated", "has 5 values"),
     ("metastable_no_minus", "codes_minus.dat: cannot read"),
@@ -109,4 +140,12 @@ def test_as_module():
     command[-1] = "tests/cases/metastable_no_flip"
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "no flip was bracketed" in result.stderr
+    assert "no flip of the upper edge was bracketed" in result.stderr
+
+
+def test_band_printed(capsys):
+    status, out, _ = run(["--dir", str(CASES / "metastable_band")], {}, capsys)
+    assert status == 0
+    figures = printed(out)
+    assert float(figures["undecided_band_uv"]) == pytest.approx(800, abs=10)
+    assert float(figures["threshold_mv"]) == pytest.approx(make_bench_cases.THRESHOLD_MV, abs=0.01)
