@@ -1,16 +1,70 @@
 # Comparator notes
 
 Cell: `cells/comparator.spice` (`comparator INP INN REFP REFN CLK OUTP OUTN VDD VSS`).
-Benches: `benches/comparator_decision.sp`, `benches/comparator_noise_est.sp`, and
-`benches/comparator_offset.sp`, which measures the three comparators with the REF-DAC and
-VCM. Every figure below is from the schematic netlist (there is no layout yet).
+Benches: `benches/comparator_kick.sp` (decision time, wrong decisions and net kick on the
+converter's own front end) and `benches/comparator_offset.sp` (offsets at the P1 and P4 REF
+steps and on VCM). Every figure below is from the schematic netlist.
 
-The figures and the failures 1 to 8 below were taken on the first version of the cell, with
-DA and DB precharged by NMOS and a 12 um tail, and with a block-level offset bench
-(`comparator_offset_dev`, since replaced by `comparator_offset`). Failure 9 changed the
-cell. The figures of the present cell are those of the full `signoff run` in the README.
+## Present cell
 
-## What it is
+The input pairs are `nfet_01v8_lvt` W = 8.2 um, L = 1.36 um, nf = 2 (11.2 um2 of gate, W/L = 6),
+so a common-mode difference between the SIG and REF pairs acts as a ratio to the overdrive
+instead of an exponential. With that little W/L the pairs alone carry too little current at
+ss_cold to pull the latch through: on a scratch bench with ideal sources the 1 Vu decision rose
+from 1.12 ns (22/1 pairs) to 1.55 ns. The cell therefore has a latch drain, two lvt 1/0.15
+NMOS from DA and DB to ground, gated by CLK delayed through two inverters of 0.42/0.5 devices.
+The delay tracks the corner, so the drain turns on once most of the integration is done. On the
+scratch bench this gave 0.75 ns at ss_cold, 0.47 ns at tt and 0.35 ns at ff_hot for 1 Vu, with
+correct decisions down to 0.47 mV.
+
+| Device | Size | Reason |
+|---|---|---|
+| input pairs | lvt 8.2/1.36, nf = 2 | 11.2 um2 at W/L = 6 |
+| tail | 24/0.15 | not the limit at ss_cold |
+| latch | lvt NMOS 1/0.15, PMOS 1/0.15 | small, its offset is divided by the integration gain |
+| latch drain | lvt 1/0.15 on CLK delayed by two 0.42/0.5 inverters | latch current at ss_cold |
+| resets | PMOS 0.5/0.15 on OA, OB and between them, 1/0.15 on DA, DB | no history between phases |
+| outputs | lvt NMOS 1.5/0.15, PMOS 0.7/0.15 | low threshold, both outputs low while undecided |
+
+## comparator_kick
+
+The three comparators and the REF-bus dummy sit on the real cmp_isolation cells (SIG and REF),
+the REF-DAC with its bootstrapped resets, mid_reference and vcm_divider, with CLKC from
+phase_logic and P0 to P4 through 50 ohm. The SIG top plates are the sigdac_array itself,
+sampled through bootstrap_switch from 50 ohm sources, with sigdac_logic and every register
+input held at reset. The residue therefore stays where it was sampled, and the REF-DAC steps
+alone change what each phase compares against.
+
+A short run to the first P1 edge reads the gain from the input to the SIG gates and the P1
+threshold, so the P1 cases sit at their margins at every corner. Seven conversions follow:
+
+| Conversion | Residue | What it covers |
+|---|---|---|
+| 0 | 32 LSB | warm-up from the operating point, not judged |
+| 1 | P1 threshold + 16 Vu | kick at CMP_HIGH, cycle-1 residue 16 beyond +32 |
+| 2 | -1 Vu | CMP_MID 1 Vu at every phase after a large positive decision |
+| 3 | -(P1 threshold + 8 Vu) | kick at CMP_LOW, 8 beyond -32 |
+| 4 | +2 Vu | CMP_HIGH 1 Vu above at P4 after -2 Vu at P3, CMP_MID +2 Vu after a large negative decision |
+| 5 | -5 Vu | CMP_LOW 7 Vu above at P2, then 1 Vu below at P3 |
+| 6 | P1 threshold + 1 Vu | CMP_HIGH 1 Vu at P1 |
+
+The front end is mirror-symmetric in a nominal run, so +16 stands for -16 and -8 for +8.
+`sar7/kick.py` reads the waveforms. The margin of each comparator is its SIG difference less its
+own REF difference at the gates, when CLKC crosses 10 % of VDD. Every decision at least 0.5 Vu
+from its threshold is judged against the sign of that margin, and one that never decides voids
+the run. Vu is read from the REF-DAC's P4 step.
+
+- `decision_1vu_ns`: slowest decision with a margin of 0.5 to 1.5 Vu, from CLKC at half VDD to
+  the deciding output at half VDD.
+- `wrong_decisions`: judged decisions against the sign of their margin.
+- `net_kick_mv`: largest move of that net input from its 10 % value until the decision, for
+  CMP_HIGH and CMP_LOW at P1 and P4 within 17 Vu of the threshold.
+
+## Earlier cell
+
+The rest of these notes describes the cell before the input pairs were cut to W/L = 6.
+
+### What it was
 
 - A StrongARM latch with two NMOS input pairs on one clocked tail. The SIG pair is INP/INN.
   The REF pair is wired to subtract: REFN's device is on INP's branch (DA) and REFP's is on
@@ -56,8 +110,8 @@ read on P2.
 - **Nominal:** `signoff sim signoff/sar7.toml comparator_offset_dev` (all corners).
 - **Mismatch:** `signoff sim signoff/sar7.toml comparator_offset_dev --corner tt --samples 30`.
   `--samples` worked as described: seeds 1 to 30, the kit's `tt_mm` section, and mismatch
-  held across `alterparam` / `reset` (checked: `delvto` is unchanged after a reset). I
-  computed sigma from the per-sample logs (n − 1). It matches what signoff printed.
+  held across `alterparam` / `reset` (checked: `delvto` is unchanged after a reset). Sigma taken
+  from the per-sample logs (n − 1) matches what signoff printed.
 
 | figure | nominal tt | nominal ss_cold | nominal ff_hot | tt, 30 samples: sigma (mean, min, max) |
 |---|---|---|---|---|
@@ -118,7 +172,7 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
    - *Fix:* L = 1 at the same W, so 22 µm². At ss_cold the speed is about the same (weak
      inversion) and power rises only a little.
    - *Cost of going further:* 30 µm² (W 26 / L 1.15) would bring P1 to about 3.5 mV but
-     costs +12 µW (65 µW at tt), so I did not.
+     costs +12 µW (65 µW at tt), and was not taken.
 4. **The latch flipped during reset.** Run: scratch waveform, ss_cold; variant without the
    D precharge and with a weak O reset (0.5 µm, no equaliser).
    - *Seen:* after P1, OB was dragged onto the discharged DB through xm4 while OA was still
@@ -168,14 +222,54 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
      tail widened to 24/0.15. dc_codes64 at tt then met its 1 LSB row. The decision at
      ss_cold for 1 Vu is 1.16 ns against a 1 ns budget, which stands in signoff/pending.
 
+10. **The first conversion after the operating point sampled short.** Run: `comparator_kick`,
+    ss_cold, before the warm-up conversion was added.
+    - *Seen:* the case aimed at 16 Vu beyond the P1 threshold read 5.8 Vu at the gates, and
+      CMP_HIGH decided it wrong.
+    - *Cause:* the operating point leaves the boot capacitors of the bootstrapped switches
+      empty, so the first track phase does not reach a large input.
+    - *Fix:* a warm-up conversion that the post script does not judge, as in the converter
+      benches.
+11. **The W/L = 6 input pairs starved the latch at ss_cold.** Runs: scratch decision bench
+    with ideal sources, ss_cold, 1 Vu on VCM.
+    - *Seen:* 1.55 ns with 8.4/1.4 pairs and 1.64 ns with 11.5/1.9, against 1.12 ns for 22/1.
+      A smaller D precharge device, a smaller latch or a larger output inverter each moved it by
+      less than 0.1 ns.
+    - *Cause:* the latch current flows through the input pairs, whose current at 0.6 V of gate
+      is set by W/L.
+    - *Fix:* the delayed latch drain (0.75 ns on the same bench). With 1/0.15 on a 1/1 delay
+      chain the drain came too late and the decision was 1.27 ns.
+12. **The offset bench ran eight simulations at once.** `signoff sim` runs every sample of a
+    row with samples unless `--samples` and `-j` say otherwise, so a nominal check must be
+    given both.
+13. **The offset bench reads a systematic P1 offset of more than 23 mV.** Run:
+    `comparator_offset --corner tt --samples 2`, 9 transients a sample.
+    - *Seen:* CMP_HIGH said above and CMP_LOW below on every step of the P1 search, in both
+      samples, so both searches ended at the edge of their +-25.6 mV range
+      (`bracket_edge` = 2). P4 offsets of -18.6 and -8.2 mV (high), 2.2 and 3.7 mV (low) and
+      -5.8 and 13.2 mV (mid) followed.
+    - *Cause, most likely:* every comparator has its own SIG bus with one firing gate set,
+      while the REF buses carry three and CMP_MID's REF gates sit on 1 pF. The kick is then far
+      from mirrored, unlike in the converter, and shifts the trip by tens of mV.
+    - *Next:* two more clocked comparators on each SIG bus, so that every bus carries three
+      gate sets as in the converter.
+
 ## Open points
 
-- **The REF pair at P1:** with REF gates at 0.35 / 0.85 V, P1 offset sigma is 4.2 mV at tt,
-  just over the 4 mV target and under the 6 mV limit. If P1 needs the target, the input
-  area must grow: about +12 µW per comparator for 30 µm².
-- **Power:** 52 µW at tt, against the budget of about 50 µW. It is 77 µW at ff_hot
-  (1.98 V, and a higher D precharge level). The CLK pin adds about 8 µW of driver power
-  per comparator at tt.
-- **Kickback on the 3 pF / 10 kΩ gates:** at most 0.6 mV of differential SIG-gate
-  disturbance during a decision. The P1 REF-gate difference is 0.498 V against the 0.5 V
-  source. The offset figures use gate values, so they exclude this.
+- **Decision time:** 0.84 ns at ss_cold for 1 Vu on `comparator_kick` (first full run, before
+  the warm-up conversion), within the 1 ns row. It has to be rerun at every corner.
+- **Net kick:** 20.3 mV at ss_cold for CMP_LOW 8 Vu beyond the P1 threshold, and 10.6 mV at the
+  P1 trip itself, against 15 mV. At the trip CMPP moved -59 mV and REFP -47 mV, so the SIG
+  side takes about 25 % more kick than the mirrored REF side although the gate sets are
+  mirror images. The difference is in the bus impedances (top plate, isolation switch), which
+  belong to other cells.
+- **Offsets:** the offset bench must first carry three gate sets on each SIG bus (failure 13).
+  The latch drain adds two lvt 1/0.15 devices whose mismatch acts after the integration, and
+  its share of the offset is not yet known.
+- **CPU time:** `comparator_kick` took 131 s of CPU at ss_cold and about 90 s at tt for six
+  conversions. `comparator_offset` takes about 135 s a sample (9 transients of 15 s), so 68 CPU
+  minutes for 30 samples against an aim of 20.
+- **Noise:** the `.noise` estimate was removed with its deck, because it copied the old input
+  stage. It must be redone for the new pairs.
+- **Power:** not measured on the new cell. The pairs carry less current than the 22/1 pairs, and
+  the latch drain adds a little.
