@@ -256,18 +256,28 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
 
 ## Open points
 
-- **Decision time:** 0.84 ns at ss_cold for 1 Vu on `comparator_kick` (first full run, before
-  the warm-up conversion), within the 1 ns row. It has to be rerun at every corner.
-- **Net kick:** 20.3 mV at ss_cold for CMP_LOW 8 Vu beyond the P1 threshold, and 10.6 mV at the
-  P1 trip itself, against 15 mV. At the trip CMPP moved -59 mV and REFP -47 mV, so the SIG
-  side takes about 25 % more kick than the mirrored REF side although the gate sets are
-  mirror images. The difference is in the bus impedances (top plate, isolation switch), which
-  belong to other cells.
+- **Decision time and wrong decisions:** `comparator_kick`, schematic, with the warm-up
+  conversion: 0.856 ns at ss_cold and 0.374 ns at ff_hot for 1 Vu, no wrong decision at either.
+  tt was run only before the warm-up conversion was added.
+- **Net kick:** the 15 mV row is missed. Same runs, CMP_HIGH or CMP_LOW near a trip:
+
+  | Case | ss_cold | ff_hot |
+  |---|---|---|
+  | P1, 16 Vu beyond (CMP_HIGH) | 33.2 mV | 41.8 mV |
+  | P1, 8 Vu beyond (CMP_LOW) | 20.5 mV | 21.9 mV |
+  | P1, 1 Vu (CMP_HIGH) | 10.7 mV | 7.0 mV |
+  | P4, within 6 Vu | 5.9 mV at most | 11.3 mV at most |
+
+  At the P1 trip CMPP moved -59 mV and REFP -47 mV at ss_cold, so the SIG side takes about
+  25 % more kick than the mirrored REF side although the gate sets are mirror images. Beyond
+  the trip the SIG gates sit further out than the REF gates and the kicks part further. The
+  margin there is 8 to 16 Vu (125 to 250 mV), so no decision went wrong. The bus impedances
+  (top plate, isolation switch) belong to other cells.
 - **Offsets:** the offset bench must first carry three gate sets on each SIG bus (failure 13).
   The latch drain adds two lvt 1/0.15 devices whose mismatch acts after the integration, and
   its share of the offset is not yet known.
-- **CPU time:** `comparator_kick` took 131 s of CPU at ss_cold and about 90 s at tt for six
-  conversions. `comparator_offset` takes about 135 s a sample (9 transients of 15 s), so 68 CPU
+- **CPU time:** `comparator_kick` took 131 s of CPU at ss_cold and at ff_hot for the
+  calibration and seven conversions. `comparator_offset` takes about 135 s a sample (9 transients of 15 s), so 68 CPU
   minutes for 30 samples against an aim of 20.
 - **Noise:** the `.noise` estimate was removed with its deck, because it copied the old input
   stage. It must be redone for the new pairs.
