@@ -5,7 +5,7 @@
 * TIMING AND COMMON MODE
 xpl p0 p1 p2 p3 p4 clkc smp smpb rst rstb iso isob en1 en2 en3 en4 s20 s20b s8 s8b s3 s3b s1 s1b vdd_pin 0 phase_logic
 xvcm vref_pin vcm 0 vcm_divider
-xmid midp midn vcm rst rstb vdd_pin 0 mid_reference
+xmid mid vcm rst rstb vdd_pin 0 mid_reference
 
 * SIG SIDE
 * The array's registers are held in reset, so every residue stays where it was
@@ -28,7 +28,7 @@ xisor rtopp rtopn refp refn vcm iso rst rstb vdd_pin 0 cmp_isolation
 
 * COMPARATORS
 xcmph cmpp cmpn refp refn clkc high_p high_n vdd_pin 0 comparator
-xcmpm cmpp cmpn midp midn clkc mid_p mid_n vdd_pin 0 comparator
+xcmpm cmpp cmpn mid mid clkc mid_p mid_n vdd_pin 0 comparator
 xcmpl cmpp cmpn refn refp clkc low_p low_n vdd_pin 0 comparator
 xcmpd refp refn vcm vcm clkc dummy_p dummy_n vdd_pin 0 comparator
 
@@ -128,6 +128,6 @@ run
 
 set wr_singlescale
 set wr_vecnames
-wrdata kick.dat v(clkc) v(vdd_pin) v(cmpp) v(cmpn) v(refp) v(refn) v(midp) v(midn) v(high_p) v(high_n) v(mid_p) v(mid_n) v(low_p) v(low_n)
+wrdata kick.dat v(clkc) v(vdd_pin) v(cmpp) v(cmpn) v(refp) v(refn) v(mid) v(high_p) v(high_n) v(mid_p) v(mid_n) v(low_p) v(low_n)
 .endc
 .end

@@ -5,7 +5,7 @@
 * TIMING AND COMMON MODE
 xpl p0 p1 p2 p3 p4 clkc smp smpb rst rstb iso isob en1 en2 en3 en4 s20 s20b s8 s8b s3 s3b s1 s1b vdd_pin 0 phase_logic
 xvcm vref_pin vcm 0 vcm_divider
-xmid midp midn vcm rst rstb vdd_pin 0 mid_reference
+xmid mid vcm rst rstb vdd_pin 0 mid_reference
 
 * REF SIDE
 xref rtopp rtopn s20 s20b s8 s8b s3 s3b s1 s1b vref_pin vdd_pin 0 refdac
@@ -42,7 +42,7 @@ xmid_in track mid_topp mid_topn mid_cmpp mid_cmpn vcm smp iso rst rstb vdd_pin 0
 
 * COMPARATORS
 xcmph high_cmpp high_cmpn refp refn clkc high_op high_on vdd_pin 0 comparator
-xcmpm mid_cmpp mid_cmpn midp midn clkc mid_op mid_on vdd_pin 0 comparator
+xcmpm mid_cmpp mid_cmpn mid mid clkc mid_op mid_on vdd_pin 0 comparator
 xcmpl low_cmpp low_cmpn refn refp clkc low_op low_on vdd_pin 0 comparator
 xcmpd refp refn vcm vcm clkc dummy_op dummy_on vdd_pin 0 comparator
 
@@ -155,7 +155,7 @@ while step lt 8
   meas tran f1 when v(clkc)=$&ninety fall=1
   meas tran f4 when v(clkc)=$&ninety fall=4
   let refdiff = v(refp) - v(refn)
-  let middiff = v(midp) - v(midn)
+  let middiff = v(mid) - v(mid)
   let highsig = v(high_cmpp) - v(high_cmpn)
   let lowsig = v(low_cmpp) - v(low_cmpn)
   let midsig = v(mid_cmpp) - v(mid_cmpn)

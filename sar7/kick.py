@@ -17,7 +17,7 @@ SIG = ("v(cmpp)", "v(cmpn)")
 # REF nets in the order of the comparator's own REFP and REFN ports, then its outputs
 COMPARATORS = {
     "high": (("v(refp)", "v(refn)"), ("v(high_p)", "v(high_n)")),
-    "mid": (("v(midp)", "v(midn)"), ("v(mid_p)", "v(mid_n)")),
+    "mid": (("v(mid)", "v(mid)"), ("v(mid_p)", "v(mid_n)")),  # both REF gates on one hold node
     "low": (("v(refn)", "v(refp)"), ("v(low_p)", "v(low_n)")),
 }
 OUTER = ("high", "low")

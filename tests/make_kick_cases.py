@@ -12,7 +12,7 @@ VDD = 1.8
 VCM = 0.6
 VU = 0.015625
 STEPS = (32, 12, 4, 1)
-NAMES = ["time", "v(clkc)", "v(vdd_pin)", "v(cmpp)", "v(cmpn)", "v(refp)", "v(refn)", "v(midp)", "v(midn)",
+NAMES = ["time", "v(clkc)", "v(vdd_pin)", "v(cmpp)", "v(cmpn)", "v(refp)", "v(refn)", "v(mid)",
          "v(high_p)", "v(high_n)", "v(mid_p)", "v(mid_n)", "v(low_p)", "v(low_n)"]
 
 START = 2e-9
@@ -107,10 +107,9 @@ def run_columns(conversions, vdd=VDD, phases_in_last=4):
         reference = np.where(time >= start + 0.1e-9, level, reference)
     columns["v(refp)"] = VCM + reference / 2
     columns["v(refn)"] = VCM - reference / 2
-    columns["v(midp)"] = np.full(len(time), VCM)
-    columns["v(midn)"] = np.full(len(time), VCM)
+    columns["v(mid)"] = np.full(len(time), VCM)
 
-    for name in NAMES[9:]:
+    for name in NAMES[8:]:
         level = np.zeros(len(time))
         for up_start, up_end, down_start, down_end in outputs.get(name, []):
             level += np.interp(time, [up_start, up_end, down_start, down_end], [0, vdd, vdd, 0], left=0, right=0)
