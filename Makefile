@@ -5,7 +5,7 @@ CHUNK ?= 3
 
 GENERATED = build/cells/sigdac_array.spice build/cells/sigdac_logic.spice build/cells/refdac.spice
 
-.PHONY: all deps netlists convert test pytest signoff corners sampling clean
+.PHONY: all deps netlists convert test pytest signoff corners sampling crossings sine clean
 
 all: netlists
 
@@ -47,6 +47,42 @@ corners: netlists
 # Near-Nyquist bin first, then the slow reference; about 6 minutes each
 sampling: netlists
 	for bin in 480 32; do $(SIGNOFF) sim signoff/sar7.toml sampler_dynamic --corner $(CORNER) --at bin=$$bin; done
+
+# TRANSISTOR SINE, outside CI: 128 coherent samples near Nyquist in sixteen
+# chunks at tt and ss_cold. Run with make -j8 sine; SNDR and the sine-fit
+# residuals of each corner go to build/sine/CORNER.txt.
+SINE_CORNERS = tt ss_cold
+SINE_CHUNKS = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+
+sine: $(foreach corner,$(SINE_CORNERS),build/sine/$(corner).txt)
+	cat $^
+
+build/sine/%.txt: $(foreach chunk,$(SINE_CHUNKS),build/sine/%/chunk$(chunk).log)
+	$(PYTHON) -m sar7.sine $(foreach chunk,$(SINE_CHUNKS),build/sine/$*/chunk$(chunk)/spec/sine/$*_chunk_$(chunk).0) > $@
+
+build/sine/%.log: netlists
+	@mkdir -p $(dir $@)
+	corner=$(word 3,$(subst /, ,$@)); chunk=$$(basename $@ .log); chunk=$${chunk#chunk}; \
+	$(SIGNOFF) sim signoff/sar7.toml sine --corner $$corner --at chunk=$$chunk --out build/sine/$$corner/chunk$$chunk > $@ 2>&1
+
+# CROSSINGS, outside CI: each block's shortest bench and the end chunks of the
+# 32-input set at the four crossings of crossings/sar7_crossings.toml.
+# Run with make -j4 crossings; the rows each run printed go to build/crossings/rows.txt.
+CROSSINGS = ss_1v62_m40 ff_1v62_125 ss_1v62_125_rc_low ff_1v98_m40_rc_high
+CROSSING_BENCHES = bootstrap_switch handover comparator_kick dac_ratio cm_check dc_codes32@0 dc_codes32@3
+CROSSING_LOGS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+
+crossings: $(CROSSING_LOGS)
+	for log in $(CROSSING_LOGS); do \
+	  grep -H "^row " $$log || echo "$$log: no row printed, the run failed"; \
+	done > build/crossings/rows.txt
+	cat build/crossings/rows.txt
+
+build/crossings/%.log: netlists
+	@mkdir -p $(dir $@)
+	corner=$(word 3,$(subst /, ,$@)); run=$(basename $(notdir $@)); bench=$${run%@*}; \
+	at=$$(case $$run in *@*) echo "--at chunk=$${run#*@}";; esac); \
+	$(SIGNOFF) sim crossings/sar7_crossings.toml $$bench --corner $$corner $$at --out build/crossings/$$corner/$$run > $@ 2>&1 || true
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand, without simulation, and reported faults with a failing case each. A second reading of the plan later added R1 and R2. The plan carries every fix below. The last column names the bench or test that covers each finding, or the milestone that will.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by reading and arithmetic, without simulation, and reported faults with a failing case each. A second reading of the plan later added R1 and R2, and a review of the first milestone's converter added M1 to M11. The plan carries every fix below. The last column names the bench or test that covers each finding, or the milestone that will.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 1 ns gap leaves the REF-DAC 32-step at 17.9 of 32 V_u at P1 at ss_cold, so k = 22 reads 41.
      - Breaks codes_corners
      - Gap of 2 ns. REF step and B2/A3 drivers settle with a time constant of 0.35 ns or less.
-     - ``dac_ratio`` (ref_p1_settle_pct) at every corner, ``dc_codes32`` at ss_cold
+     - ``dac_ratio`` (ref_ratio_p1_pct, ref_p1_drift_pct) at every corner, ``dc_codes32`` at ss_cold
    * - F3
      - B2/A3 drivers start 0.24 ns before the bootstrapped switch is off (gain +2.5 %). A REF step during VCM reset moves the late thresholds by 0.64 V_u.
      - Loses margin
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - lvt pairs of 7.5 um2 use up the 4 mV offset target alone, so a true 5 mV part reads above 6 mV with 17 % probability over 30 samples.
      - Offset rows fail on plausible seeds
      - lvt input pairs of at least 11 um2 a gate, latch at most 2 mV referred.
-     - ``comparator_offset``, ``comparator_decision`` at ss_cold
+     - ``comparator_offset``, ``comparator_kick`` (decision_1vu_ns) at every corner
    * - F10
      - 330 devices at 1,500 to 3,300 points a conversion make dc_codes64 9 to 18 minutes in one run.
      - CI misses 30 minutes
@@ -71,9 +71,64 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The model has no sampler, so a near-Nyquist sine scores like a slow one. B2/A3 input switches with 2 ns of signal-dependent lag would cost over 1 dB that no DC row sees.
      - Loses margin
      - The sampler is benched with a near-Nyquist input, and its signal-dependent error goes into the model.
-     - ``sampler_nyquist`` (bootstrapped switch alone), ``sampler_dynamic`` (whole converter, bins 480 and 32); the model in milestone 3
+     - ``sampler_dynamic`` (whole converter, bins 480 and 32, ``make sampling``), ``make sine``; the model in milestone 3
    * - R2
      - Taking the larger of the P1 and P4 offsets in each sample before the sigma reads 0.6 of the true sigma, so a 9 mV comparator passes.
      - Rows pass falsely
      - Signed offsets printed one figure per REF step. The locked figure is the P4 offset, and project rows hold the P1 offset to the same 6 mV sigma.
      - ``comparator_offset``
+   * - M1
+     - At ss_cold the comparators kick CMPN by over 100 mV through a several-hundred-ohm pass gate, so CMP_LOW takes a -48 LSB residue for "above" and x = 20.66 reads 22.
+     - Breaks codes_corners
+     - Bootstrapped NMOS isolation switches, and a REF side that mirrors the SIG side (same isolation cell, three firing gate sets on each bus, REF top plates reset through a copy of the sampling switch).
+     - ``comparator_kick`` (decision_1vu_ns, wrong_decisions, net_kick_mv) at every corner, ``dc_codes32`` at ss_cold
+   * - M2
+     - The four-input comparator's threshold moves with any common-mode difference between its SIG and REF pairs, by about 1.3 LSB at the P3 step for 8 mV at ss_cold.
+     - Loses margin
+     - REF reset through a copy of the sampling switch, mirrored isolation, input pairs at W/L 6, VCM divider set for the load of the REF resets.
+     - ``cm_check`` (cm_difference_mv) at every corner
+   * - M3
+     - The decision bench sat each comparator alone on 10 kohm with an ideal clock, and the offset bench held its top plates with ideal switches, so both read optimistic figures.
+     - Rows pass falsely
+     - Both benches carry the real isolation cells, REF-DAC, VCM, phase logic and bootstrapped sampling switches, driven from 50 ohm sources.
+     - ``comparator_kick``, ``comparator_offset``
+   * - M4
+     - The B2 and A3 falling halves pull up through two stacked PMOS and reach 63 % of their swing 1.1 ns after ISOB at ss_cold.
+     - Loses margin
+     - Every pull-up is one PMOS from VREF whose gate logic combines the register bit and ISO (``sigdac_logic``), with 3 um a unit for B2 and A3.
+     - ``dc_codes32`` at ss_cold, ``dac_ratio`` (small_moves_ok)
+   * - M5
+     - VCMC swings 0.54 to 0.64 V within a conversion, VCM and VCMC are decoupled to VDD, and 10 um long MOS decaps hide their channel RC.
+     - Loses margin
+     - CMP_MID's REF gates on their own MIM hold node reset to VCM, VCM decoupled to VSS by 10 pF of MIM, no VCMC.
+     - ``cm_check``, ``power``, DC benches
+   * - M6
+     - The phase logic had no junction areas and no wire loads, so the ff_hot hand-over gap read optimistic.
+     - Loses margin
+     - The phase logic is built from own transistor gates with junction areas, with named wire loads on ISO, ISOB, CLKC, SMP, RST and the REF steps. Hold now also waits for RSTB.
+     - ``handover`` (min_gap_ps) at every corner
+   * - M7
+     - The bootstrapped switch puts VDD + abs(VIN - VCM) from gate to top plate at the start of track, and 1.13 VDD on its discharge device at ss_cold.
+     - Reliability
+     - The boosted gate follows VOUT after an unboosted lead, and the discharge device sits on a rail that falls only after the bottom plate has started down.
+     - ``bootstrap_switch`` (stress_over_vdd over every device's Vgs, Vgd and Vds) at every corner
+   * - M8
+     - Measurements passed when they could not measure: a decision time starting at 0, may_fail on a bisection, an unread small-moves flag, a one-register metastable bisection, ideal codes from a list.
+     - Rows pass falsely
+     - Figures start failing and every needed event voids the run when missing. The picks move into tested post scripts. small_moves_ok is a row. The metastable bench bisects both CMP_MID registers and fails on a band over 1 mV. The DC decks record their applied inputs, and the ideal codes come from those.
+     - ``tests/`` (known-answer cases for each post script, code-centre inputs must fail), rows small_moves, metastable_code
+   * - M9
+     - Joining REFP and REFN in the gap moves the REF common mode by about 21 mV, and an unclocked dummy breaks the kick mirror.
+     - Would break common_mode
+     - No join. REF reset through a copy of the sampling switch, and the dummy stays clocked.
+     - ``cm_check``
+   * - M10
+     - Milestone 1's CI was near its 30 minute aim before extraction, kicks, mismatch and faults were added.
+     - Breaks the CI aim
+     - A CPU budget for every bench in the README, a shorter offset search, faults on benches of a minute or less.
+     - The clean-clone CI time recorded in the README
+   * - M11
+     - A near-Nyquist sine read about 39.4 dB at tt with sub-LSB errors mirrored about mid-scale, and about 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB.
+     - Loses margin, breaks codes_corners
+     - M1 for the dead zone. The sub-LSB errors are tracked by the DC gain and offset fit of the DC benches and by the transistor sine run.
+     - ``make sine`` at tt and ss_cold, outside CI

@@ -48,7 +48,7 @@ All figures are from the schematic, run with `signoff sim signoff/sar7.toml BENC
 | forced_nce nce1 to nce4_cycle | 1, 2, 3, 4 | 1, 2, 3, 4 | 1, 2, 3, 4 |
 | forced_nce misses | 0 | 0 | 0 |
 
-At ss_cold the metastable bench fails as it should. No bisection step sets DREG1 or DREG2 of cycle 1, from mid-scale up to +1 LSB, and the post script stops there. Decoding the two conversion files of that run by hand gives every register clear, which sar7.codes reads as an NCE in cycle 1 (code 64) on both sides. A separate probe at +10 mV differential showed CMP_MID's latch node falling only to 0.54 V by the end of P1, with `mid_p` peaking at 0.24 V, so the comparator does not decide within its phase at the slow corner for inputs below about half an LSB. The forced-NCE case passes there only because its unforced decisions are at least 1.5 LSB from their thresholds.
+At ss_cold the metastable bench fails as it should. No bisection step sets DREG1 or DREG2 of cycle 1, from mid-scale up to +1 LSB, and the post script stops there. Decoding the two conversion files of that run with sar7.codes gives every register clear, which sar7.codes reads as an NCE in cycle 1 (code 64) on both sides. A separate probe at +10 mV differential showed CMP_MID's latch node falling only to 0.54 V by the end of P1, with `mid_p` peaking at 0.24 V, so the comparator does not decide within its phase at the slow corner for inputs below about half an LSB. The forced-NCE case passes there only because its unforced decisions are at least 1.5 LSB from their thresholds.
 
 To check that the forced-NCE checks can fail, we ran the deck once at tt with the switches held off. The codes were still exact, and every case was counted as a miss (`misses = 4`, every `nceK_cycle = 0`).
 
