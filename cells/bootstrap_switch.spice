@@ -2,37 +2,79 @@
 * CLOCK BUFFER
 xi1n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1p ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* ck takes the whole boosted-gate charge through xmdis at turn-off, so its pull-down is wide
-xi2n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xi2p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xi2n ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LEAD DELAY
+* d1 falls through a starved pull-down into a 2 x 2 um gate, which sets the unboosted lead.
+* Short input devices keep the CLK edge from kicking d1 past the rails, as long channels did.
+* ckearly releases the bottom plate, ckdel closes its switch to VOUT two gates later.
+xd1n d1 ck nd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1s nd1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1p d1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1c VSS d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2n ckearly d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p ckearly d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xd3n d3 ckearly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p d3 ckearly VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xd4n ckdel d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4p ckdel d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xd5n ckdelb ckdel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd5p ckdelb ckdel VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+
+* BOOST CONTROL
+* bst and tgn are CLK itself, passed once ckearly and ckdel are high, so both leave on the
+* CLK edge at turn-off. Pass gates, not NAND stacks, because a stack's floating middle node
+* is kicked below ground and puts more than VDD across its top device.
+xsan bst ckearly CLK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsap bst d3 CLK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsad bst d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsin bstb bst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsip bstb bst VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtan tgn ckdel CLK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtap tgn ckdelb CLK VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtad tgn ckdelb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtin tgp tgn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtip tgp tgn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DISCHARGE RAIL
+* ckdis rises with ckb but falls only with bstb, after the bottom plate has started down,
+* so xmdis never holds more than VDD. It takes the boosted gate's charge. bstb is kept
+* off the output side of the stack, where ckdis would kick it above VDD.
+xc1n ckdis ckb nc1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xc2n nc1 bstb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xc1p ckdis bstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2p ckdis ckb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SAMPLING SWITCH
-* 8 um gives about 110 ohm at every corner with a 3 to 6 mV pedestal. The top plate sits on
-* the middle strip to keep its junction small.
-xms VOUT g VIN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* VOUT on the middle strip to keep its junction small
+xms VOUT g VIN VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * BOOT CAPACITOR
-* 0.45 pF holds the boosted gate drive within 6 % of VDD
-xcb bb bt sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcb bt bb sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * HOLD, CHARGE TO VDD
-* n-well on bt, which rises to VIN + VDD in track
+* n-well on bt, which rises to VOUT + VDD in track
 xmchg bt g VDD bt sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbot bb ckb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* xmbot alone lets the bottom plate down at turn-off, slowly enough for g to follow through
+* xmtop. xmhold, on d1, joins once it is down and holds it through the lead, when g
+* charges from the boot capacitor and would pull it below ground.
+xmbot bb bstb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhold bb d1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * TRACK, BOOST THE GATE
-* xmtop is narrow because it fights xmdis at turn-off and pulls the bottom plate below ground
-xmtop g a bt bt sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmin bb g VIN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* The bottom plate follows VOUT, not VIN. A gate at VOUT + VDD never overstresses the
+* drain end when VOUT starts below VIN, and the unboosted lead brings VOUT down first
+* when it starts above.
+xmtop g a bt bt sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xminn bb tgn VOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminp bb tgp VOUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* xmtop gate follows the bottom plate in track, so its oxide sees VDD and no more.
-* xmkick starts the boost before g is high enough for xmfol to take over.
+* xmtop gate follows the bottom plate in track, so its oxide sees VDD and no more
 xmoff a ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkick a ck bb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfol a g bb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DISCHARGE
-* Source on ck, not VSS: ck sits at VDD in track, so the drain-source stays at VIN. Wide for
-* a turn-off under 0.2 ns at ss_cold.
-xmdis g VDD ck VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmdis g VDD ckdis VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends bootstrap_switch
