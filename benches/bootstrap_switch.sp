@@ -56,13 +56,13 @@ xrst vcm bus smp vdd 0 bootstrap_switch
 .tran 5p 241.3n 0 10p
 .save v(vdd) v(vin) v(in_src) v(top) v(bus) v(vcm) v(smp) v(iso) i(vprobe) i(vsup)
 .save v(xsmp.ckb) v(xsmp.ck) v(xsmp.d1) v(xsmp.nd1) v(xsmp.ckearly) v(xsmp.d3) v(xsmp.ckdel) v(xsmp.ckdelb) v(xsmp.bst) v(xsmp.bstb)
-.save v(xsmp.tgp) v(xsmp.tgn) v(xsmp.ckdis) v(xsmp.nc1) v(xsmp.g)
+.save v(xsmp.tgp) v(xsmp.tgn) v(xsmp.ckdis) v(xsmp.dis) v(xsmp.g)
 .save v(xsmp.bt) v(xsmp.bb) v(xsmp.a)
 .save v(xiso.ckb) v(xiso.ck) v(xiso.d1) v(xiso.nd1) v(xiso.ckearly) v(xiso.d3) v(xiso.ckdel) v(xiso.ckdelb) v(xiso.bst) v(xiso.bstb)
-.save v(xiso.tgp) v(xiso.tgn) v(xiso.ckdis) v(xiso.nc1) v(xiso.g)
+.save v(xiso.tgp) v(xiso.tgn) v(xiso.ckdis) v(xiso.dis) v(xiso.g)
 .save v(xiso.bt) v(xiso.bb) v(xiso.a)
 .save v(xrst.ckb) v(xrst.ck) v(xrst.d1) v(xrst.nd1) v(xrst.ckearly) v(xrst.d3) v(xrst.ckdel) v(xrst.ckdelb) v(xrst.bst) v(xrst.bstb)
-.save v(xrst.tgp) v(xrst.tgn) v(xrst.ckdis) v(xrst.nc1) v(xrst.g)
+.save v(xrst.tgp) v(xrst.tgn) v(xrst.ckdis) v(xrst.dis) v(xrst.g)
 .save v(xrst.bt) v(xrst.bb) v(xrst.a)
 
 .control
@@ -145,13 +145,13 @@ print ron_01_ohm ron_06_ohm ron_11_ohm pedestal_01_mv pedestal_06_mv pedestal_11
 * STRESS, terminal voltages of the three cells for the post script
 wrdata stress.dat v(vdd) v(vin) v(top) v(bus) v(vcm) v(smp) v(iso)
 + v(xsmp.ckb) v(xsmp.ck) v(xsmp.d1) v(xsmp.nd1) v(xsmp.ckearly) v(xsmp.d3) v(xsmp.ckdel) v(xsmp.ckdelb) v(xsmp.bst) v(xsmp.bstb)
-+ v(xsmp.tgp) v(xsmp.tgn) v(xsmp.ckdis) v(xsmp.nc1) v(xsmp.g)
++ v(xsmp.tgp) v(xsmp.tgn) v(xsmp.ckdis) v(xsmp.dis) v(xsmp.g)
 + v(xsmp.bt) v(xsmp.bb) v(xsmp.a)
 + v(xiso.ckb) v(xiso.ck) v(xiso.d1) v(xiso.nd1) v(xiso.ckearly) v(xiso.d3) v(xiso.ckdel) v(xiso.ckdelb) v(xiso.bst) v(xiso.bstb)
-+ v(xiso.tgp) v(xiso.tgn) v(xiso.ckdis) v(xiso.nc1) v(xiso.g)
++ v(xiso.tgp) v(xiso.tgn) v(xiso.ckdis) v(xiso.dis) v(xiso.g)
 + v(xiso.bt) v(xiso.bb) v(xiso.a)
 + v(xrst.ckb) v(xrst.ck) v(xrst.d1) v(xrst.nd1) v(xrst.ckearly) v(xrst.d3) v(xrst.ckdel) v(xrst.ckdelb) v(xrst.bst) v(xrst.bstb)
-+ v(xrst.tgp) v(xrst.tgn) v(xrst.ckdis) v(xrst.nc1) v(xrst.g)
++ v(xrst.tgp) v(xrst.tgn) v(xrst.ckdis) v(xrst.dis) v(xrst.g)
 + v(xrst.bt) v(xrst.bb) v(xrst.a)
 .endc
 .end
