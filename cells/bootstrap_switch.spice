@@ -76,7 +76,7 @@ xmtop g a bt bt sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 
 xminn bb tgn VOUT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a low-threshold pfet carries the top of the range, where the nfet runs out of gate drive
 * at 1.62 V and the boost would stall
-xminp bb tgp VOUT VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xminp VOUT tgp bb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * xmtop gate follows the bottom plate in track, so its oxide sees VDD and no more. It
 * stays on through the bottom plate's fall at turn-off, so that g comes down with it,
