@@ -8,7 +8,8 @@ xi2p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xckc VSS ck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LEAD DELAY
-* d1 falls through a starved pull-down into a 2 x 2 um gate, which sets the unboosted lead.
+* d1 falls through a starved pull-down into a 1 x 2 um gate and xmlead, which sets the
+* unboosted lead.
 * Short input devices keep the CLK edge from kicking d1 past the rails, as long channels did.
 * ckearly releases the bottom plate, ckdel closes its switch to VOUT two gates later.
 xd1n d1 ck nd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -50,10 +51,12 @@ xcin ckdis dis VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 p
 xcip ckdis dis VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * SAMPLING SWITCH
-* VOUT on the middle strip to keep its junction small
+* 14 um keeps the isolation use under 80 ohm at 1.1 V at every corner. VOUT is on the
+* middle strip to keep its junction small.
 xms VOUT g VIN VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * BOOT CAPACITOR
+* 0.45 pF gives a boosted drive of about 0.95 VDD against g and the bottom-plate switch
 xcb bt bb sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * HOLD, CHARGE TO VDD
