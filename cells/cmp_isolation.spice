@@ -1,8 +1,9 @@
 .subckt cmp_isolation TOPP TOPN CMPP CMPN VCM ISO RST RSTB VDD VSS
 * ISOLATION
-* The top plate is the bootstrapped side, because it is the stiff node.
-xisop TOPP CMPP ISO VDD VSS bootstrap_switch
-xison TOPN CMPN ISO VDD VSS bootstrap_switch
+* A short unboosted lead, because the bus meets the top plate within tens of ps
+* and the switch must be fully boosted well before P1.
+xisop TOPP CMPP ISO VDD VSS bootstrap_switch lead=0.15
+xison TOPN CMPN ISO VDD VSS bootstrap_switch lead=0.15
 
 * RESET TO VCM
 * the buses end a conversion near VCM, so a small gate is enough

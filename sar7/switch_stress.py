@@ -59,7 +59,8 @@ def read_cell(path):
         if keyword == ".subckt":
             if name is not None:
                 raise RunFileError(f"{path}: more than one subcircuit")
-            name, ports = fields[1].lower(), [port.lower() for port in fields[2:]]
+            # parameters with their defaults follow the ports
+            name, ports = fields[1].lower(), [port.lower() for port in fields[2:] if "=" not in port]
         elif keyword == ".ends" or name is None:
             continue
         elif keyword.startswith("x"):
