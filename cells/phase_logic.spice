@@ -25,7 +25,11 @@ xsisob ISOB isob_n VDD VSS pl_inv x=1
 xsiso ISO isob_n iso_any_n VDD VSS pl_nor2 x=1
 xsiso2 iso_any_n iso_any VDD VSS pl_inv x=1
 xsrstb RSTB rstb_n VDD VSS pl_inv x=1
-xniso P0 SMP rstb_n iso_pre VDD VSS pl_nor3 x=4
+xniso P0 SMP rstb_n iso_raw VDD VSS pl_nor3 x=2
+* The sampling switch's boosted gate falls about 150 ps after SMP at ff_hot,
+* and nothing outside the switch can sense it, so hold waits two more gates.
+xdly1 iso_raw iso_late_n VDD VSS pl_inv x=1
+xdly2 iso_late_n iso_pre VDD VSS pl_inv x=4
 
 * track side
 xismp smp_pre smp_n VDD VSS pl_inv x=2

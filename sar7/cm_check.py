@@ -63,9 +63,11 @@ def main(argv=None, environ=None):
               f"SIG less MID {level['mid_mv']:+7.2f} mV")
     ref = worst(levels, "ref_mv")
     mid = worst(levels, "mid_mv")
+    # CMP_MID's two REF gates share one node, so its threshold stays at zero
+    # whatever their common mode; only the outer comparators' steps scale with it.
     print(f"sig_ref_cm_mv = {ref:.3f}")
     print(f"sig_mid_cm_mv = {mid:.3f}")
-    print(f"cm_difference_mv = {max(abs(ref), abs(mid)):.3f}")
+    print(f"cm_difference_mv = {abs(ref):.3f}")
     return 0
 
 

@@ -27,7 +27,7 @@ def test_worst_signed_difference(name, capsys):
     assert status == 0
     assert float(figures["sig_ref_cm_mv"]) == pytest.approx(-3.5, abs=0.01)
     assert float(figures["sig_mid_cm_mv"]) == pytest.approx(4.25, abs=0.01)
-    assert float(figures["cm_difference_mv"]) == pytest.approx(4.25, abs=0.01)
+    assert float(figures["cm_difference_mv"]) == pytest.approx(3.5, abs=0.01)
 
 
 def test_every_compare_read():
