@@ -5,7 +5,7 @@ CHUNK ?= 3
 
 GENERATED = build/cells/sigdac_array.spice build/cells/sigdac_logic.spice build/cells/refdac.spice
 
-.PHONY: all deps netlists convert test pytest signoff corners sampling clean
+.PHONY: all deps netlists layout layout-png convert test pytest signoff corners sampling clean
 
 all: netlists
 
@@ -23,6 +23,24 @@ $(GENERATED): sar7/arrays.py
 cells/sigdac_array.spice cells/sigdac_logic.spice cells/refdac.spice: sar7/arrays.py
 	$(PYTHON) -m sar7.arrays --out cells
 
+# SIG-DAC LAYOUT
+# Magic exits cleanly after a Tcl error, so the GDS is removed first and must reappear.
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/sigdac_array.gds
+
+build/layout/sigdac_array.gds: layout/sigdac_array.tcl sar7/arrays.py
+	mkdir -p build/layout
+	$(PYTHON) -m sar7.arrays --out build/cells --layout-params build/layout/sigdac_params.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sigdac_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/sigdac_array.gds
+	$(PYTHON_EXE) layout/sigdac_png.py $< doc/sigdac_array.png
+
 # MAIN JOB
 convert: deps netlists
 	$(SIGNOFF) sim signoff/sar7.toml dc_codes64 --corner $(CORNER) --at chunk=$(CHUNK)
@@ -33,7 +51,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

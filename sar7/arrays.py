@@ -286,11 +286,32 @@ def refdac(settings=Settings()):
     return "\n".join(lines)
 
 
+def layout_params(settings=Settings()):
+    """Tcl variables that the SIG-DAC layout script draws from: groups, drivers and fixed units."""
+    whole, trim = split_fixed(fixed_units_ff(settings))
+    lines = [f"set unit_um {UNIT_UM:g}"]
+    groups = []
+    for group in settings.sig_groups:
+        wn, wp = driver_widths(group.units, **sig_strength(group))
+        entry = f"{group.name} {{units {group.units} sampled {int(group.sampled)} wn {wn:g} wp {wp:g}"
+        if group.sampled:
+            switch = input_switch("x", "b", "v", group.units)
+            widths = [line.split(" w=")[1].split()[0] for line in switch]
+            length = switch[1].split(" l=")[1].split()[0]
+            entry += f" swn {widths[0]} swp {widths[1]} swl {length}"
+        groups.append(entry + "}")
+    lines.append("set groups {" + " ".join(groups) + "}")
+    lines.append(f"set fixed_whole {whole}")
+    lines.append(f"set trim_um {trim if trim else 0:g}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="cells", help="folder for the netlists")
     parser.add_argument("--cp-top-ff", type=float, default=Settings.cp_top_ff)
     parser.add_argument("--ref-trim-ff", type=float, default=Settings.ref_trim_ff)
+    parser.add_argument("--layout-params", help="also write the SIG-DAC layout parameters to this Tcl file")
     args = parser.parse_args(argv)
     settings = Settings(cp_top_ff=args.cp_top_ff, ref_trim_ff=args.ref_trim_ff)
     out = Path(args.out)
@@ -298,6 +319,9 @@ def main(argv=None):
     (out / "sigdac_array.spice").write_text(sigdac(settings))
     (out / "sigdac_logic.spice").write_text(sigdac_logic(settings))
     (out / "refdac.spice").write_text(refdac(settings))
+    if args.layout_params:
+        Path(args.layout_params).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.layout_params).write_text(layout_params(settings))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,11 @@
+* sigdac_array, extracted by Magic
+.subckt other_cell TOPP TOPN VREF VSS
+Cw0 TOPP VSS 2.0e-14
+Cw1 TOPP bp_a1u 4e-14
+Cw2 VREF TOPP 5f
+Cw3 TOPN VSS 1e-14
+Cw4 bn_a1l TOPN 3e-14
+Cw5 TOPP TOPN 1e-15
+X0 TOPP bp_a1u sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+X1 TOPN VSS sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+.ends
