@@ -57,18 +57,12 @@ def top_parasitic(caps, top, moving_prefix):
     Wiring between the top plate and a group's bottom plate moves with that group, so it
     belongs to the group's weight and is left out.
     """
-    total, seen = 0.0, False
-    for a, b, value in caps:
-        if top not in (a, b):
-            continue
-        seen = True
-        other = b if a == top else a
-        if other == top or other.startswith(moving_prefix):
-            continue
-        total += value
-    if not seen:
-        raise NetlistError(f"no wiring capacitance on {top}, so the netlist is not extracted")
-    return total
+    fixed = [value for a, b, value in caps if top in (a, b)
+             and not (b if a == top else a).startswith(moving_prefix) and a != b]
+    # the top plate always sees VSS through the dummy ring, so none at all means a broken extraction
+    if not fixed:
+        raise NetlistError(f"no wiring capacitance from {top} to a fixed net, so the netlist is not extracted")
+    return sum(fixed)
 
 
 def main(argv=None, environ=None):

@@ -28,7 +28,8 @@ def test_values(text, farads):
 
 
 @pytest.mark.parametrize("name", ["parasitics_other_cell.spice", "parasitics_garbled.spice",
-                                  "parasitics_no_topn.spice", "no_such_file.spice"])
+                                  "parasitics_no_topn.spice", "parasitics_moving_only.spice",
+                                  "no_such_file.spice"])
 def test_unusable_netlist_fails(name, capsys):
     assert parasitics.main(["--netlist", str(CASES / name)], environ={}) == 1
     assert "parasitics:" in capsys.readouterr().err

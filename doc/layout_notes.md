@@ -44,6 +44,23 @@ The weight row (sigdac_weights) moves each group down and up in turn (the fallin
 
 A1 reads low by about 0.04 LSB at every corner. Its units carry slightly less top-plate to bottom-plate wiring than the average in the extraction (1.29 fF against 1.32 fF a unit), and B2 slightly more (1.40 fF), which gives the largest positive error of about 0.02 LSB.
 
+## Converter on the extracted array
+
+signoff/sar7.toml gives sigdac_array its layout, so the converter benches simulate the extracted array. One dac_ratio run at tt (`signoff sim signoff/sar7.toml dac_ratio --corner tt`) shows the shift against the schematic run of the same bench (`--schematic`):
+
+| Figure | Schematic | Extracted array |
+|---|---|---|
+| Unit move at the comparator | 14.81 mV | 14.86 mV |
+| sampled_gain | -1.10 % | -0.57 % |
+| ref_ratio_p1 | 1.93 % | 1.53 % |
+| ref_ratio_p2 | 0.02 % | -0.31 % |
+| ref_ratio_p3 | -0.64 % | -0.94 % |
+| ref_ratio_p4 | -1.12 % | -1.33 % |
+
+The fixed units still follow the schematic's Cp_top of 41 fF, which counts no array wiring. The extracted 25.5 fF a side and the wiring that moves with each group are inputs to the next retrim of Cp_top and the REF-DAC.
+
+The whole `signoff run signoff/sigdac.toml` passes in 66 s of wall time and 185 s of CPU, with its three corners run side by side; each weight run takes about a minute.
+
 ## Planted fault
 
 tests/faults/unit_on_wrong_track.patch puts the bottom-plate via of one A1 falling-half unit on the B1 falling-half track. LVS reports A1U with 31 units and B1U with 17 on each side, so the fault is caught by the lvs check.
