@@ -31,7 +31,7 @@ The layout measures 222.6 by 80.0 um (17,805 um2). Figures below are from `signo
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, netgen | match |
-| Cp_top, TOPP and TOPN to every net that does not move with a group | 25.5 fF each (sigdac_parasitics) |
+| Cp_top, TOPP and TOPN to every net that does not move with a group | 25.5 fF each |
 | Top plate to bottom-plate wiring | about 1.3 fF a unit, which moves with its group |
 
 | Corner | Largest weight error | Move | Unit step |
@@ -41,6 +41,8 @@ The layout measures 222.6 by 80.0 um (17,805 um2). Figures below are from `signo
 | ff_hot | 0.043 LSB | A1 | 16.28 mV |
 
 The weight row (sigdac_weights) moves each group down and up in turn (the falling half on one side with the rising half on the other), undoes the move 8 ns later, and takes the step of each top plate as the mean of the move and its undo, which removes a linear hold drift. Weights are scaled to the mean unit of all twelve moves, so a common error in every unit, such as the 1.3 fF of wiring, does not count. The bound of 0.2 LSB holds because cycles 3 and 4 absorb no error, so a weight error reaches the code directly.
+
+Cp_top is printed with the weights at every corner (cp_top_p_ff and cp_top_n_ff) by sar7/parasitics.py, which sums the extracted capacitors between a top plate and every net other than its own side's bottom plates. The MIM units are devices, not wiring, so they are not counted, and wiring from a top plate to a bottom plate moves with its group.
 
 A1 reads low by about 0.04 LSB at every corner. Its units carry slightly less top-plate to bottom-plate wiring than the average in the extraction (1.29 fF against 1.32 fF a unit), and B2 slightly more (1.40 fF), which gives the largest positive error of about 0.02 LSB.
 
@@ -59,7 +61,7 @@ signoff/sar7.toml gives sigdac_array its layout, so the converter benches simula
 
 The fixed units still follow the schematic's Cp_top of 41 fF, which counts no array wiring. The extracted 25.5 fF a side and the wiring that moves with each group are inputs to the next retrim of Cp_top and the REF-DAC.
 
-The whole `signoff run signoff/sigdac.toml` passes in 66 s of wall time and 185 s of CPU, with its three corners run side by side; each weight run takes about a minute.
+The whole `signoff run signoff/sigdac.toml` passes in 66 to 100 s of wall time and 185 to 290 s of CPU, depending on the load of the machine, with its three corners run side by side. Each weight run takes about a minute.
 
 ## Planted fault
 
