@@ -1,5 +1,3 @@
-# SIG-DAC array layout: P and N unit arrays mirrored about the drivers
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
 source [file join $build sigdac_params.tcl]
@@ -79,7 +77,6 @@ proc pin {name layer x y} {
     port make
 }
 
-set origin(none) {0 0}
 proc place {cell x y} {
     global flip origin
     set ref [expr {[info exists origin($cell)] ? $origin($cell) : {0 0}}]
@@ -133,7 +130,7 @@ proc mos_cell {name kind params} {
     save $name
     select top cell
     set cell [lmap v [box values] {expr {$v / 200.0}}]
-    set d [dict create cell $cell nf [dict get $p nf] w [dict get $p w] guard [dict get $p guard]]
+    set d [dict create cell $cell nf [dict get $p nf] guard [dict get $p guard]]
     dict set d diff [measure ndiff,pdiff]
     dict set d cont [measure ndiffc,pdiffc]
     dict set d poly [measure polycont]
@@ -142,7 +139,8 @@ proc mos_cell {name kind params} {
 }
 
 proc finger_count {width} {
-    # fewest fingers of 3.06 um or less that split the width on the 10 nm grid
+    # Fewest fingers of 3.06 um or less that split the width on the 10 nm grid. The limit keeps
+    # every band, guard rings included, inside the 5.4 um row pitch.
     for {set nf 1} {$nf < 64} {incr nf} {
         set each [expr {double($width) / $nf}]
         if {$each <= 3.06 && abs($each * 100 - round($each * 100)) < 1e-6} {return $nf}
@@ -352,7 +350,6 @@ proc side {name top vin} {
     global px py cols rows middle track0 track_pitch max_tracks slot bands band_count groups
     global dev x_vss x_nmos x_vref x_pmos x_swn x_swp rail axis fixed_first fixed_last
     set side [string toupper $name]
-    set upper 0
 
     # units, dummies and plates
     for {set j 0} {$j < $rows} {incr j} {
