@@ -5,7 +5,7 @@ CHUNK ?= 3
 
 GENERATED = build/cells/sigdac_array.spice build/cells/sigdac_logic.spice build/cells/refdac.spice
 
-.PHONY: all deps netlists convert test pytest signoff corners sampling crossings sine clean
+.PHONY: all deps netlists layout layout-png convert test pytest signoff corners sampling crossings sine clean
 
 all: netlists
 
@@ -23,8 +23,26 @@ $(GENERATED): sar7/arrays.py
 cells/sigdac_array.spice cells/sigdac_logic.spice cells/refdac.spice: sar7/arrays.py
 	$(PYTHON) -m sar7.arrays --out cells
 
+# SIG-DAC LAYOUT
+# Magic exits cleanly after a Tcl error, so the GDS is removed first and must reappear.
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/sigdac_array.gds
+
+build/layout/sigdac_array.gds: layout/sigdac_array.tcl sar7/arrays.py
+	mkdir -p build/layout
+	$(PYTHON) -m sar7.arrays --out build/cells --layout-params build/layout/sigdac_params.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sigdac_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/sigdac_array.gds
+	$(PYTHON_EXE) layout/sigdac_png.py $< doc/sigdac_array.png
+
 # MAIN JOB
-convert: deps netlists
+convert: deps netlists layout
 	$(SIGNOFF) sim signoff/sar7.toml dc_codes64 --corner $(CORNER) --at chunk=$(CHUNK)
 
 # TESTS
@@ -33,7 +51,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -41,11 +59,11 @@ signoff: deps netlists
 	done
 
 # LONGER SWEEPS, results recorded in doc/
-corners: netlists
+corners: netlists layout
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner; done
 
 # Near-Nyquist bin first, then the slow reference; about 6 minutes each
-sampling: netlists
+sampling: netlists layout
 	for bin in 480 32; do $(SIGNOFF) sim signoff/sar7.toml sampler_dynamic --corner $(CORNER) --at bin=$$bin; done
 
 # TRANSISTOR SINE, outside CI: 128 coherent samples near Nyquist in sixteen
@@ -60,7 +78,7 @@ sine: $(foreach corner,$(SINE_CORNERS),build/sine/$(corner).txt)
 build/sine/%.txt: $(foreach chunk,$(SINE_CHUNKS),build/sine/%/chunk$(chunk).log)
 	$(PYTHON) -m sar7.sine $(foreach chunk,$(SINE_CHUNKS),build/sine/$*/chunk$(chunk)/spec/sine/$*_chunk_$(chunk).0) > $@
 
-build/sine/%.log: netlists
+build/sine/%.log: netlists layout
 	@mkdir -p $(dir $@)
 	corner=$(word 3,$(subst /, ,$@)); chunk=$$(basename $@ .log); chunk=$${chunk#chunk}; \
 	$(SIGNOFF) sim signoff/sar7.toml sine --corner $$corner --at chunk=$$chunk --out build/sine/$$corner/chunk$$chunk > $@ 2>&1
@@ -78,7 +96,7 @@ crossings: $(CROSSING_LOGS)
 	done > build/crossings/rows.txt
 	cat build/crossings/rows.txt
 
-build/crossings/%.log: netlists
+build/crossings/%.log: netlists layout
 	@mkdir -p $(dir $@)
 	corner=$(word 3,$(subst /, ,$@)); run=$(basename $(notdir $@)); bench=$${run%@*}; \
 	at=$$(case $$run in *@*) echo "--at chunk=$${run#*@}";; esac); \
