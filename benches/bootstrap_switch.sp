@@ -44,7 +44,7 @@ xtop top_cap 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=50
 
 * ISOLATION SWITCH AND COMPARATOR BUS
 * three lvt gates of 7.4 um2 stand for the comparators' SIG inputs, about 150 fF
-xiso bus top iso vdd 0 bootstrap_switch lead=0.15
+xiso bus top iso vdd 0 bootstrap_switch lead=0.15 lead_w=3
 xg1 0 bus 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.35 ad=1.6 as=1.6 pd=11.58 ps=11.58
 xg2 0 bus 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.35 ad=1.6 as=1.6 pd=11.58 ps=11.58
 xg3 0 bus 0 0 sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.35 ad=1.6 as=1.6 pd=11.58 ps=11.58

@@ -3,7 +3,7 @@
 .include "sar7_sources.inc"
 
 * TIMING AND COMMON MODE
-xpl p0 p1 p2 p3 p4 clkc smp smpb rst rstb iso isob en1 en2 en3 en4 s20 s20b s8 s8b s3 s3b s1 s1b vdd_pin 0 phase_logic
+xpl p0 p1 p2 p3 p4 clkc smp smpb rst rstb iso isob drv drvb en1 en2 en3 en4 s20 s20b s8 s8b s3 s3b s1 s1b vdd_pin 0 phase_logic
 xvcm vref_pin vcm 0 vcm_divider
 xmid mid vcm rst rstb vdd_pin 0 mid_reference
 

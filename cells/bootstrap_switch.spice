@@ -1,4 +1,4 @@
-.subckt bootstrap_switch VIN VOUT CLK VDD VSS lead=1
+.subckt bootstrap_switch VIN VOUT CLK VDD VSS lead=1 lead_w=0.42
 * CLOCK BUFFER
 xi1n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16
 xi1p ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
@@ -9,13 +9,13 @@ xckc VSS ck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * LEAD DELAY
 * d1 falls through a starved pull-down into a 1 x 2 um gate and xmlead, which sets the
-* unboosted lead. lead is that pull-down's length: 1 um gives the 1.2 to 1.8 ns that a
-* full-scale step on the 3 pF top plate needs, 0.15 um the few hundred ps that an
+* unboosted lead. lead and lead_w size that pull-down: 0.42/1 um gives the 1.2 to 1.8 ns
+* that a full-scale step on the 3 pF top plate needs, 3/0.15 um the 0.2 ns or so that an
 * isolation switch needs to bring its small bus to the top plate.
 * Short input devices keep the CLK edge from kicking d1 past the rails, as long channels did.
 * ckearly releases the bottom plate, ckdel closes its switch to VOUT two gates later.
-xd1n d1 ck nd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd1s nd1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lead} ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1n d1 ck nd1 VSS sky130_fd_pr__nfet_01v8 w={lead_w} l=0.15 ad={0.29*lead_w} as={0.29*lead_w} pd={2*lead_w+0.58} ps={2*lead_w+0.58}
+xd1s nd1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w={lead_w} l={lead} ad={0.29*lead_w} as={0.29*lead_w} pd={2*lead_w+0.58} ps={2*lead_w+0.58}
 xd1p d1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1c VSS d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2n ckearly d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -3,8 +3,8 @@
 * The boost follows VOUT and draws its charge there, so VOUT is the 3 pF top
 * plate, not the 0.15 pF bus. A short unboosted lead, because the bus meets the
 * top plate within tens of ps and the switch must be fully boosted before P1.
-xisop CMPP TOPP ISO VDD VSS bootstrap_switch lead=0.15
-xison CMPN TOPN ISO VDD VSS bootstrap_switch lead=0.15
+xisop CMPP TOPP ISO VDD VSS bootstrap_switch lead=0.15 lead_w=3
+xison CMPN TOPN ISO VDD VSS bootstrap_switch lead=0.15 lead_w=3
 
 * RESET TO VCM
 * the buses end a conversion near VCM, so a small gate is enough

@@ -1,4 +1,4 @@
-.subckt phase_logic P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB EN1 EN2 EN3 EN4 S20 S20B S8 S8B S3 S3B S1 S1B VDD VSS
+.subckt phase_logic P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB DRV DRVB EN1 EN2 EN3 EN4 S20 S20B S8 S8B S3 S3B S1 S1B VDD VSS
 * INPUT BUFFERS
 xbp0 P0 p0_n VDD VSS pl_inv x=2
 xbp1a P1 p1_n VDD VSS pl_inv x=1
@@ -25,11 +25,7 @@ xsisob ISOB isob_n VDD VSS pl_inv x=1
 xsiso ISO isob_n iso_any_n VDD VSS pl_nor2 x=1
 xsiso2 iso_any_n iso_any VDD VSS pl_inv x=1
 xsrstb RSTB rstb_n VDD VSS pl_inv x=1
-xniso P0 SMP rstb_n iso_raw VDD VSS pl_nor3 x=2
-* The sampling switch's boosted gate falls about 150 ps after SMP at ff_hot,
-* and nothing outside the switch can sense it, so hold waits two more gates.
-xdly1 iso_raw iso_late_n VDD VSS pl_inv x=1
-xdly2 iso_late_n iso_pre VDD VSS pl_inv x=4
+xniso P0 SMP rstb_n iso_pre VDD VSS pl_nor3 x=4
 
 * track side
 xismp smp_pre smp_n VDD VSS pl_inv x=2
@@ -42,6 +38,15 @@ xbrstb smp_pre RSTB VDD VSS pl_inv x=4
 xiiso iso_pre iso_n VDD VSS pl_inv x=4
 xbiso iso_n ISO VDD VSS pl_inv x=8
 xbisob iso_pre ISOB VDD VSS pl_inv x=8
+
+* DRIVER ENABLE
+* The B2/A3 drivers follow ISO by two gates. Their logic is one gate from the
+* driver, where the isolation switches take a few gates inside, so without
+* this the drivers would be the first to close after the sampling switches
+* open, inside 100 ps at ff_hot.
+xdrv1 ISO drv_n VDD VSS pl_inv x=2
+xdrv2 drv_n DRV VDD VSS pl_inv x=4
+xdrv3 DRV DRVB VDD VSS pl_inv x=4
 
 * REF-DAC STEPS
 * Each group steps back when its phase ends. A set-only register remembers
@@ -68,7 +73,7 @@ xs1b iso_pre S1B VDD VSS pl_inv x=4
 
 * ESTIMATED WIRE LOADS
 * Routes across the macro, at about 0.15 fF/um: ISO and ISOB reach four
-* bootstrapped switches and the B2/A3 gate logic of both sides, CLKC the four
+* bootstrapped switches, DRV and DRVB the B2/A3 gate logic of both sides, CLKC the four
 * comparator tails, SMP the four sampling-type switches and the B2/A3 input
 * switches, the steps the REF-DAC drivers.
 cwire_iso ISO VSS 60f
@@ -86,6 +91,8 @@ cwire_s3 S3 VSS 20f
 cwire_s3b S3B VSS 20f
 cwire_s1 S1 VSS 20f
 cwire_s1b S1B VSS 20f
+cwire_drv DRV VSS 30f
+cwire_drvb DRVB VSS 30f
 cwire_en1 EN1 VSS 25f
 cwire_en2 EN2 VSS 25f
 cwire_en3 EN3 VSS 25f

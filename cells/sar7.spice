@@ -19,7 +19,7 @@ xbsn VINN TOPN SMP VDD VSS bootstrap_switch
 xdac TOPP TOPN VINP VINN SMP SMPB Q0 G_P_A1L Q1 G_P_B1L Q4 G_P_A2L PU_P_B2U PD_P_B2U PU_P_B2L
 + PD_P_B2L PU_P_A3U PD_P_A3U PU_P_A3L PD_P_A3L Q9 G_P_B3L Q3 G_N_A1L Q2 G_N_B1L Q7 G_N_A2L PU_N_B2U
 + PD_N_B2U PU_N_B2L PD_N_B2L PU_N_A3U PD_N_A3U PU_N_A3L PD_N_A3L Q10 G_N_B3L VREF VDD VSS sigdac_array
-xdlog Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 ISO ISOB G_P_A1L G_P_B1L G_P_A2L PU_P_B2U PD_P_B2U
+xdlog Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 DRV DRVB G_P_A1L G_P_B1L G_P_A2L PU_P_B2U PD_P_B2U
 + PU_P_B2L PD_P_B2L PU_P_A3U PD_P_A3U PU_P_A3L PD_P_A3L G_P_B3L G_N_A1L G_N_B1L G_N_A2L PU_N_B2U
 + PD_N_B2U PU_N_B2L PD_N_B2L PU_N_A3U PD_N_A3U PU_N_A3L PD_N_A3L G_N_B3L VDD VSS sigdac_logic
 xiso TOPP TOPN CMPP CMPN VCM ISO RST RSTB VDD VSS cmp_isolation
@@ -78,7 +78,7 @@ xdummy_h4 high_n EN4 RSTB unused_h4 VDD VSS dreg
 xdummy_l4 low_p EN4 RSTB unused_l4 VDD VSS dreg
 
 * TIMING
-xpl P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB EN1 EN2 EN3 EN4 S20 S20B S8 S8B S3 S3B S1 S1B VDD VSS phase_logic
+xpl P0 P1 P2 P3 P4 CLKC SMP SMPB RST RSTB ISO ISOB DRV DRVB EN1 EN2 EN3 EN4 S20 S20B S8 S8B S3 S3B S1 S1B VDD VSS phase_logic
 
 * SUPPLY DECOUPLING
 * 20 pF on VREF keeps a 48-unit move under 1 % of droop

@@ -211,7 +211,7 @@ def logic_gate(kind, name, out, inputs, load_um):
 
 
 def sigdac_logic(settings=Settings()):
-    """Gate drive of the SIG-DAC drivers from the registers, ISO and ISOB.
+    """Gate drive of the SIG-DAC drivers from the registers and the driver enable DRV, DRVB.
 
     The falling halves of the groups that are not sampled take their register
     line directly, so they have no port here; only their route load is added.
@@ -220,7 +220,7 @@ def sigdac_logic(settings=Settings()):
     cycles = max(group.cycle for group in groups)
     driven = [port for side, group, half, _ in halves(groups)
               if group.sampled or half == "l" for port in gate_ports(side, group, half)]
-    ports = [f"D{j}" for j in range(4 * cycles)] + ["ISO", "ISOB"] + driven + ["VDD", "VSS"]
+    ports = [f"D{j}" for j in range(4 * cycles)] + ["DRV", "DRVB"] + driven + ["VDD", "VSS"]
     lines = [GENERATED_NOTE, f".subckt sigdac_logic {' '.join(ports)}"]
     for side, group, half, register in halves(groups):
         stem = f"{side}_{group.name}{half}"
@@ -233,14 +233,14 @@ def sigdac_logic(settings=Settings()):
         if not group.sampled:
             lines += logic_gate("inv", f"pre_{stem}", gates[0], [register], wn + wp)
         elif half == "u":
-            # U rests at VREF from ISO until its register sets, then falls
+            # U rests at VREF from DRV until its register sets, then falls
             lines += logic_gate("inv", f"inv_{stem}", f"{stem}_db", [register], 4 * 0.42)
-            lines += logic_gate("nand", f"pu_{stem}", gates[0], ["ISO", f"{stem}_db"], wp)
-            lines += logic_gate("nor", f"pd_{stem}", gates[1], ["ISOB", f"{stem}_db"], wn)
+            lines += logic_gate("nand", f"pu_{stem}", gates[0], ["DRV", f"{stem}_db"], wp)
+            lines += logic_gate("nor", f"pd_{stem}", gates[1], ["DRVB", f"{stem}_db"], wn)
         else:
-            # L rests at ground from ISO until its register sets, then rises
-            lines += logic_gate("nand", f"pu_{stem}", gates[0], ["ISO", register], wp)
-            lines += logic_gate("nor", f"pd_{stem}", gates[1], ["ISOB", register], wn)
+            # L rests at ground from DRV until its register sets, then rises
+            lines += logic_gate("nand", f"pu_{stem}", gates[0], ["DRV", register], wp)
+            lines += logic_gate("nor", f"pd_{stem}", gates[1], ["DRVB", register], wn)
         for gate in gates:
             lines.append(f"cwire_{gate.lower()} {gate} VSS {GATE_WIRE_FF:g}f")
     lines += [".ends sigdac_logic", ""]
