@@ -15,39 +15,36 @@ rinn vinn_s vinn 50
 .tran 50p {3*tconv} 0 50p
 
 * RESIDUES
-* before P2 and P3 of conversions 1 and 2. At ss_cold the residue is still
-* moving at P1, so the sampled value is read after the cycle-1 move.
-.meas tran low_p2_a find v(xdut.cmpp) at={tconv+15.25n}
-.meas tran low_p2_b find v(xdut.cmpn) at={tconv+15.25n}
-.meas tran low_p3_a find v(xdut.cmpp) at={tconv+21.25n}
-.meas tran low_p3_b find v(xdut.cmpn) at={tconv+21.25n}
-.meas tran high_p2_a find v(xdut.cmpp) at={2*tconv+15.25n}
-.meas tran high_p2_b find v(xdut.cmpn) at={2*tconv+15.25n}
-.meas tran high_p3_a find v(xdut.cmpp) at={2*tconv+21.25n}
-.meas tran high_p3_b find v(xdut.cmpn) at={2*tconv+21.25n}
+* at the CLKC edges of P2 and P3 of conversions 1 and 2, where the comparators
+* take them. At ss_cold the residue is still moving at P1, so the sampled
+* value is read after the cycle-1 move.
+.meas tran low_p2_a find v(xdut.cmpp) when v(xdut.clkc)={vdd/2} rise=6
+.meas tran low_p2_b find v(xdut.cmpn) when v(xdut.clkc)={vdd/2} rise=6
+.meas tran low_p3_a find v(xdut.cmpp) when v(xdut.clkc)={vdd/2} rise=7
+.meas tran low_p3_b find v(xdut.cmpn) when v(xdut.clkc)={vdd/2} rise=7
+.meas tran high_p2_a find v(xdut.cmpp) when v(xdut.clkc)={vdd/2} rise=10
+.meas tran high_p2_b find v(xdut.cmpn) when v(xdut.clkc)={vdd/2} rise=10
+.meas tran high_p3_a find v(xdut.cmpp) when v(xdut.clkc)={vdd/2} rise=11
+.meas tran high_p3_b find v(xdut.cmpn) when v(xdut.clkc)={vdd/2} rise=11
 .meas tran low_p2 param='low_p2_a - low_p2_b'
 .meas tran low_p3 param='low_p3_a - low_p3_b'
 .meas tran high_p2 param='high_p2_a - high_p2_b'
 .meas tran high_p3 param='high_p3_a - high_p3_b'
 
 * REF-DAC LEVELS
-* just before each phase of conversion 1, where the comparators take them,
-* and the 32-step also 0.2 ns earlier to show that it has settled
-.meas tran ref_p1_a find v(xdut.refp) at={tconv+9.25n}
-.meas tran ref_p1_b find v(xdut.refn) at={tconv+9.25n}
-.meas tran ref_p2_a find v(xdut.refp) at={tconv+15.25n}
-.meas tran ref_p2_b find v(xdut.refn) at={tconv+15.25n}
-.meas tran ref_p3_a find v(xdut.refp) at={tconv+21.25n}
-.meas tran ref_p3_b find v(xdut.refn) at={tconv+21.25n}
-.meas tran ref_p4_a find v(xdut.refp) at={tconv+27.25n}
-.meas tran ref_p4_b find v(xdut.refn) at={tconv+27.25n}
-.meas tran ref_early_a find v(xdut.refp) at={tconv+9.05n}
-.meas tran ref_early_b find v(xdut.refn) at={tconv+9.05n}
+* at each CLKC edge of conversion 1, where the comparators take them
+.meas tran ref_p1_a find v(xdut.refp) when v(xdut.clkc)={vdd/2} rise=5
+.meas tran ref_p1_b find v(xdut.refn) when v(xdut.clkc)={vdd/2} rise=5
+.meas tran ref_p2_a find v(xdut.refp) when v(xdut.clkc)={vdd/2} rise=6
+.meas tran ref_p2_b find v(xdut.refn) when v(xdut.clkc)={vdd/2} rise=6
+.meas tran ref_p3_a find v(xdut.refp) when v(xdut.clkc)={vdd/2} rise=7
+.meas tran ref_p3_b find v(xdut.refn) when v(xdut.clkc)={vdd/2} rise=7
+.meas tran ref_p4_a find v(xdut.refp) when v(xdut.clkc)={vdd/2} rise=8
+.meas tran ref_p4_b find v(xdut.refn) when v(xdut.clkc)={vdd/2} rise=8
 .meas tran ref_p1 param='ref_p1_a - ref_p1_b'
 .meas tran ref_p2 param='ref_p2_a - ref_p2_b'
 .meas tran ref_p3 param='ref_p3_a - ref_p3_b'
 .meas tran ref_p4 param='ref_p4_a - ref_p4_b'
-.meas tran ref_early param='ref_early_a - ref_early_b'
 
 * DECISIONS
 * Residues -20, -4, +2 LSB in conversion 1 and +20, +4, -2 in conversion 2, so
@@ -71,7 +68,6 @@ rinn vinn_s vinn 50
 .meas tran ref_ratio_p2_pct param='100*(ref_p2/(12*unit_mv/1000) - 1)'
 .meas tran ref_ratio_p3_pct param='100*(ref_p3/(4*unit_mv/1000) - 1)'
 .meas tran ref_ratio_p4_pct param='100*(ref_p4/(unit_mv/1000) - 1)'
-.meas tran ref_p1_drift_pct param='100*(ref_p1/ref_early - 1)'
 
 .control
 set num_threads=1

@@ -3,8 +3,8 @@
 * About 2 x 10k of poly, 60 uA from VREF. Every reset of a REF-DAC top plate
 * returns it to VCM from a level that the isolation switch and the kicks have
 * pulled about 9 mV low, which draws 2 uA on average at 30 MS/s. The top leg
-* is shorter by that drop, so VCM sits at VREF/2 when the REF resets open.
-xrtop VREF VCM VSS sky130_fd_pr__res_high_po w=0.35 l=10.3
+* is shorter by about 12 mV, which sets the REF common mode near the SIG common mode at the compares.
+xrtop VREF VCM VSS sky130_fd_pr__res_high_po w=0.35 l=10.55
 xrbot VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11
 
 * DECOUPLING
