@@ -2,8 +2,9 @@
 * DIVIDER
 * About 2 x 10k of poly, 60 uA from VREF. Every reset of a REF-DAC top plate
 * returns it to VCM from a level that the isolation switch and the kicks have
-* pulled about 9 mV low, which draws 2 uA on average at 30 MS/s. The top leg
-* is shorter by about 12 mV, which sets the REF common mode near the SIG common mode at the compares.
+* pulled about 9 mV low, which draws 2 uA on average at 30 MS/s. The top leg is
+* short by about 4 %, which puts the REF common mode at the compares near the
+* SIG common mode.
 xrtop VREF VCM VSS sky130_fd_pr__res_high_po w=0.35 l=10.55
 xrbot VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11
 

@@ -70,11 +70,43 @@ A deck whose control block ran `run` evaluated its `.meas` lines twice, and the 
 
 - Fix: decks that only measure keep `set num_threads=1` in the control block and no `run`. Decks that write waveforms keep `run` and have no `.meas` lines.
 
-## Wrong first-cycle decisions at ss_cold (open)
+## Wrong first-cycle decisions at ss_cold
 
-dc_codes32 at ss_cold reads 22 for the ideal codes 16 and 20 (chunk 0), and 105 for 109, 113 and 117 (chunk 3), in the full `signoff run` of this revision. tt and ff_hot stay within 1 LSB. A debug deck of two conversions at x = 20.66 and ss_cold showed two causes that add up in cycle 1:
+dc_codes32 at ss_cold read 22 for the ideal codes 16 and 20 (chunk 0), and 105 for 109, 113 and 117 (chunk 3), in milestone 1's full `signoff run`. A debug deck of two conversions at x = 20.66 showed two causes that add up in cycle 1: the falling halves of B2 and A3 still climbing through their stacked pull-ups when P1 rose (130 mV of differential residue between 8.25 ns and P1), and CMP_LOW's SIG gates kicking CMPN by 134 mV through a 370 ohm pass gate.
 
-- The residue is still moving when P1 rises. The falling halves of B2 and A3 climb to VREF through the stacked pull-ups of their drivers, and the differential residue moved by 130 mV (about 9 LSB) between 8.25 ns and P1.
-- When the comparators fire, their SIG gates on the bus near 0.93 V are in strong inversion and pull CMPN down by 134 mV within 0.25 ns, while CMPP near 0.25 V barely moves. The isolation switch, about 370 ohm at that level and corner, cannot return the charge before the latch decides, so CMP_LOW took a residue of -48 LSB against its -32 LSB threshold as "above".
+- Fix: every SIG-DAC pull-up is one PMOS from VREF whose gate logic (`sigdac_logic`) combines the register bit and the driver enable, the isolation switches are bootstrapped, and the REF side mirrors the SIG side.
+- dc_codes32 at ss_cold now reads at most 1 LSB on all four chunks with the SIG-DAC array extracted (results in the README).
 
-Cycle 1 absorbs 10 LSB, which these two together exceed. Not yet fixed. The candidates are a lower-resistance isolation switch (which adds top-plate capacitance, so B3 would join the no-charge set as the SIG-DAC plan allows), smaller input devices or a kick-cancelling pair in the comparator, and stronger B2/A3 pull-ups with an earlier enable.
+## VCM pulled down by the REF resets
+
+With the REF-DAC top plates reset through copies of the sampling switch, VCM from a 2 x 30k divider fell from 0.600 to 0.547 V over eight conversions at tt and was still falling (debug deck of nine conversions with VCM probed).
+
+- A bootstrapped switch draws its boost charge from the node its boot capacitor follows, and in the REF reset that charge comes back from VCM. The isolation switches and the comparator kicks also pull both REF top plates about 9 mV low during a conversion, and the next reset restores them from VCM. Together that is about 2 uA at 30 MS/s.
+- Fix: the divider is 2 x 10k (60 uA from VREF) with 10 pF of MIM, and its top leg is shorter, so that the REF common mode at the compares sits near the SIG common mode. The remaining difference is the common_mode row (README).
+
+## Hand-over gap at ff_hot once junctions and wires were added
+
+With junction areas on the phase logic's own gates and estimated wire loads on ISO, ISOB, CLKC, SMP and the REF steps, `handover` read 37 ps at ff_hot against the 100 ps row.
+
+- RSTB, the last of the track switches to open, was not sensed, and the new bootstrapped switch's gate falls about 150 ps after SMP.
+- Fix: hold waits for RSTB as well as SMP, the bench reads every switch at its own gate (bootstrapped gates against the lower of their two sides, driver gates against the rail they switch from), and the B2/A3 drivers are enabled by DRV, two gates after ISO. The gap is now 194 ps at ff_hot and 332 ps at ss_cold.
+
+## Isolation switches late at ss_cold
+
+The bootstrapped switch's unboosted lead of 1.2 to 1.8 ns, which the sampling use needs for full-scale steps, left the isolation switches unboosted at P1 at ss_cold. CMPN sat 125 mV below TOPN when CLKC rose (debug deck of four conversions at ss_cold).
+
+- Fix: the isolation instances take a short, strong lead (pull-down 3/0.15 um in place of 0.42/1 um), and their boost follows the 3 pF top plate instead of the bus.
+
+## REF thresholds low at P3 and P4
+
+`dac_ratio` read the P4 threshold 9 to 13 % low and P3 2 to 3 % low at every corner, after the retrim of the REF units.
+
+- The REF isolation switches take their boost charge from the REF-DAC top plates while the 32-step is still moving, so the two sides lose unequal charge. This leaves about 0.1 V_u off every later threshold, which acts as an offset, not as a ratio. It is a fixed threshold error of the kind that design review M11 points at, because cycles 3 and 4 absorb nothing. The milestone 1 sine record was not rerun on the milestone 1 cells, so it is not known whether it was the cause there.
+- Starting the REF steps from DRV, after the isolation switches, removed the offset, but left the 32-step at a quarter of its value at the P1 edge at ss_cold, so that timing was dropped.
+- Fix: five 2.1 um MIMs in series (0.102 unit) beside the 1-unit group, which takes part in every threshold from P1 to P4. The ratios are now within 2.4 % at every corner.
+
+## Ratios read before the compare at ss_cold
+
+`dac_ratio` read the REF levels at the bench's P edges, 0.4 ns before CLKC rises at ss_cold, and so reported a P1 threshold far from its value at the compare.
+
+- Fix: the bench reads the residues and REF levels where CLKC crosses half supply.
