@@ -15,7 +15,7 @@ The P array sits on the left and the N array on the right. The N side is the mir
 | Item | Per side |
 |---|---|
 | Switched units | 144 |
-| Fixed units, whole and trim | 1 and one of 2.89 um (from the present Cp_top of 41 fF) |
+| Fixed units, whole and trim | 3 and one of 2.54 um (F_S of 3.73 units, from the retrimmed Cp_top of 5.4 fF) |
 | Dummies, ring and middle row | 54 and 10 |
 | Bottom-plate nets | 12, one band of drivers each |
 
@@ -59,7 +59,7 @@ signoff/sar7.toml gives sigdac_array its layout, so the converter benches simula
 | ref_ratio_p3 | -0.64 % | -0.94 % |
 | ref_ratio_p4 | -1.12 % | -1.33 % |
 
-The fixed units still follow the schematic's Cp_top of 41 fF, which counts no array wiring. The extracted 25.5 fF a side and the wiring that moves with each group are inputs to the next retrim of Cp_top and the REF-DAC.
+These figures are from the first extraction, with the fixed units still on the schematic's Cp_top of 41 fF. The generator's Cp_top was then retrimmed to 5.4 fF from the sampled gain on the extracted array, and the REF-DAC with it (README, Results). The trim is much smaller than the array's own 25.5 fF because the isolation switches' boost charge, drawn in proportion to the top-plate level, acts as a gain term of about 1 %.
 
 The whole `signoff run signoff/sigdac.toml` passes in 66 to 100 s of wall time and 185 to 290 s of CPU, depending on the load of the machine, with its three corners run side by side. Each weight run takes about a minute.
 
