@@ -2,10 +2,27 @@
 .include "../cells/sar7.spice"
 .include "sar7_sources.inc"
 
-* TIMING AND COMMON MODE
+* FRONT END
+* The converter's comparator environment: the SIG buses carry all three
+* comparators with four registers on every output, the REF buses carry the
+* REF-DAC with its bootstrapped reset, its isolation cell and the clocked
+* dummy. Only the SIG-DAC is reduced, to one 3 pF top plate a side sampled
+* through the bootstrapped switch and moved by its bottom plate from 50 ohm.
 xpl p0 p1 p2 p3 p4 clkc smp smpb rst rstb iso isob en1 en2 en3 en4 s20 s20b s8 s8b s3 s3b s1 s1b vdd_pin 0 phase_logic
 xvcm vref_pin vcm 0 vcm_divider
 xmid mid vcm rst rstb vdd_pin 0 mid_reference
+xdref1 vref_pin 0 decap
+xdref2 vref_pin 0 decap
+xdref3 vref_pin 0 decap
+xdref4 vref_pin 0 decap
+xddd1 vdd_pin 0 decap
+xddd2 vdd_pin 0 decap
+
+* The divider settles through 50 ns, so from the operating point VCM would
+* start 20 mV high and the first conversion would see a REF common mode that
+* the converter never sees. VCM starts at VREF/2, its level when the resets
+* open in steady state.
+.ic v(vcm)=0.6
 
 * REF SIDE
 xref rtopp rtopn s20 s20b s8 s8b s3 s3b s1 s1b vref_pin vdd_pin 0 refdac
@@ -14,195 +31,336 @@ xbrn vcm rtopn smp vdd_pin 0 bootstrap_switch
 xisor rtopp rtopn refp refn vcm iso rst rstb vdd_pin 0 cmp_isolation
 
 * SIG SIDE
-* Every comparator has its own 3 pF top plates, sampled at VREF/2 through the
-* bootstrapped switch, so the three searches run side by side. After track the
-* bottom plates move the residue near the P1 threshold, and after P1 near the
-* P4 threshold, as the SIG-DAC would. Offsets are read at the gates, so the
-* division by the gate and switch capacitance does not enter them.
-.param high_p1=0 high_p4=0 low_p1=0 low_p4=0 mid_p4=0
-.param high_c1=0.54 high_c4=0.017 low_c1=-0.54 low_c4=-0.017 mid_c4=0
-vtrack track_src 0 {vref/2}
-rtrack track_src track 50
-
-.subckt offset_input track top_p top_n cmp_p cmp_n vcm smp iso rst rstb vdd vss level1=0 level4=0
-xsp track top_p smp vdd vss bootstrap_switch
-xsn track top_n smp vdd vss bootstrap_switch
-xcp top_p drive_p sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xcn top_n drive_n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-vdp source_p vss pwl(0 {vref/2} 8n {vref/2} 8.3n {vref/2 + level1/2} 12.5n {vref/2 + level1/2} 13.5n {vref/2 + level4/2})
-vdn source_n vss pwl(0 {vref/2} 8n {vref/2} 8.3n {vref/2 - level1/2} 12.5n {vref/2 - level1/2} 13.5n {vref/2 - level4/2})
+* The bottom-plate levels are rewritten between runs with alter.
+vinp vinp_src 0 {vref/2}
+vinn vinn_src 0 {vref/2}
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+xbsp vinp topp smp vdd_pin 0 bootstrap_switch
+xbsn vinn topn smp vdd_pin 0 bootstrap_switch
+xcp topp drive_p sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xcn topn drive_n sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+vdp source_p 0 pwl(0 0.6 1n 0.6)
+vdn source_n 0 pwl(0 0.6 1n 0.6)
 rdp source_p drive_p 50
 rdn source_n drive_n 50
-xiso top_p top_n cmp_p cmp_n vcm iso rst rstb vdd vss cmp_isolation
-.ends offset_input
-
-xhigh_in track high_topp high_topn high_cmpp high_cmpn vcm smp iso rst rstb vdd_pin 0 offset_input level1={high_c1 + high_p1} level4={high_c4 + high_p4}
-xlow_in track low_topp low_topn low_cmpp low_cmpn vcm smp iso rst rstb vdd_pin 0 offset_input level1={low_c1 + low_p1} level4={low_c4 + low_p4}
-xmid_in track mid_topp mid_topn mid_cmpp mid_cmpn vcm smp iso rst rstb vdd_pin 0 offset_input level1={mid_c4 + mid_p4} level4={mid_c4 + mid_p4}
+xiso topp topn cmpp cmpn vcm iso rst rstb vdd_pin 0 cmp_isolation
 
 * COMPARATORS
-xcmph high_cmpp high_cmpn refp refn clkc high_op high_on vdd_pin 0 comparator
-xcmpm mid_cmpp mid_cmpn mid mid clkc mid_op mid_on vdd_pin 0 comparator
-xcmpl low_cmpp low_cmpn refn refp clkc low_op low_on vdd_pin 0 comparator
-xcmpd refp refn vcm vcm clkc dummy_op dummy_on vdd_pin 0 comparator
+xcmph cmpp cmpn refp refn clkc high_p high_n vdd_pin 0 comparator
+xcmpm cmpp cmpn mid mid clkc mid_p mid_n vdd_pin 0 comparator
+xcmpl cmpp cmpn refn refp clkc low_p low_n vdd_pin 0 comparator
+xcmpd refp refn vcm vcm clkc dummy_p dummy_n vdd_pin 0 comparator
 
 * REGISTERS
-xr_high_op1 high_op en1 rstb high_op1 vdd_pin 0 dreg
-xr_high_op2 high_op en2 rstb high_op2 vdd_pin 0 dreg
-xr_high_op3 high_op en3 rstb high_op3 vdd_pin 0 dreg
-xr_high_op4 high_op en4 rstb high_op4 vdd_pin 0 dreg
-xr_high_on1 high_on en1 rstb high_on1 vdd_pin 0 dreg
-xr_high_on2 high_on en2 rstb high_on2 vdd_pin 0 dreg
-xr_high_on3 high_on en3 rstb high_on3 vdd_pin 0 dreg
-xr_high_on4 high_on en4 rstb high_on4 vdd_pin 0 dreg
-xr_mid_op1 mid_op en1 rstb mid_op1 vdd_pin 0 dreg
-xr_mid_op2 mid_op en2 rstb mid_op2 vdd_pin 0 dreg
-xr_mid_op3 mid_op en3 rstb mid_op3 vdd_pin 0 dreg
-xr_mid_op4 mid_op en4 rstb mid_op4 vdd_pin 0 dreg
-xr_mid_on1 mid_on en1 rstb mid_on1 vdd_pin 0 dreg
-xr_mid_on2 mid_on en2 rstb mid_on2 vdd_pin 0 dreg
-xr_mid_on3 mid_on en3 rstb mid_on3 vdd_pin 0 dreg
-xr_mid_on4 mid_on en4 rstb mid_on4 vdd_pin 0 dreg
-xr_low_op1 low_op en1 rstb low_op1 vdd_pin 0 dreg
-xr_low_op2 low_op en2 rstb low_op2 vdd_pin 0 dreg
-xr_low_op3 low_op en3 rstb low_op3 vdd_pin 0 dreg
-xr_low_op4 low_op en4 rstb low_op4 vdd_pin 0 dreg
-xr_low_on1 low_on en1 rstb low_on1 vdd_pin 0 dreg
-xr_low_on2 low_on en2 rstb low_on2 vdd_pin 0 dreg
-xr_low_on3 low_on en3 rstb low_on3 vdd_pin 0 dreg
-xr_low_on4 low_on en4 rstb low_on4 vdd_pin 0 dreg
-xr_dummy_op dummy_op en1 rstb dummy_op1 vdd_pin 0 dreg
-xr_dummy_on dummy_on en1 rstb dummy_on1 vdd_pin 0 dreg
-
-.tran 50p 31n 0 50p
+xrhp1 high_p en1 rstb qhp1 vdd_pin 0 dreg
+xrhp2 high_p en2 rstb qhp2 vdd_pin 0 dreg
+xrhp3 high_p en3 rstb qhp3 vdd_pin 0 dreg
+xrhp4 high_p en4 rstb qhp4 vdd_pin 0 dreg
+xrhn1 high_n en1 rstb qhn1 vdd_pin 0 dreg
+xrhn2 high_n en2 rstb qhn2 vdd_pin 0 dreg
+xrhn3 high_n en3 rstb qhn3 vdd_pin 0 dreg
+xrhn4 high_n en4 rstb qhn4 vdd_pin 0 dreg
+xrmp1 mid_p en1 rstb qmp1 vdd_pin 0 dreg
+xrmp2 mid_p en2 rstb qmp2 vdd_pin 0 dreg
+xrmp3 mid_p en3 rstb qmp3 vdd_pin 0 dreg
+xrmp4 mid_p en4 rstb qmp4 vdd_pin 0 dreg
+xrmn1 mid_n en1 rstb qmn1 vdd_pin 0 dreg
+xrmn2 mid_n en2 rstb qmn2 vdd_pin 0 dreg
+xrmn3 mid_n en3 rstb qmn3 vdd_pin 0 dreg
+xrmn4 mid_n en4 rstb qmn4 vdd_pin 0 dreg
+xrlp1 low_p en1 rstb qlp1 vdd_pin 0 dreg
+xrlp2 low_p en2 rstb qlp2 vdd_pin 0 dreg
+xrlp3 low_p en3 rstb qlp3 vdd_pin 0 dreg
+xrlp4 low_p en4 rstb qlp4 vdd_pin 0 dreg
+xrln1 low_n en1 rstb qln1 vdd_pin 0 dreg
+xrln2 low_n en2 rstb qln2 vdd_pin 0 dreg
+xrln3 low_n en3 rstb qln3 vdd_pin 0 dreg
+xrln4 low_n en4 rstb qln4 vdd_pin 0 dreg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* NET INPUTS
-* what each search reads: SIG difference at the gates less the comparator's
-* own REF difference, at the P1 and P4 edges, and its decision late in the phase
-* index 0 high P1, 1 low P1, 2 high P4, 3 low P4, 4 mid P4
-let net = vector(5)
-let above = vector(5)
-let centre = vector(5)
+* SEARCHES
+* 0 CMP_HIGH at P1, 1 CMP_LOW at P1, 2 CMP_HIGH at P4, 3 CMP_LOW at P4,
+* 4 CMP_MID at P3. The front end holds one residue a phase, so the searches
+* run in two sets of runs: set 1 places the residue for 0, 4 and 3 at P1, P3
+* and P4, set 2 for 1 and 2 at P1 and P4. CMP_MID is read at P3, where its
+* neighbours' REF pairs sit at +-4 Vu, mirror images about its zero
+* threshold as at P4.
+let member = vector(5)*0
+let member[0] = 1
+let member[3] = 1
+let member[4] = 1
+let late_phase = vector(5)*0 + 1
+let late_phase[0] = 0
+let late_phase[1] = 0
 
-* CALIBRATION
-* One run at the nominal drives finds the drive of each search that puts its
-* gates on their threshold, from the measured drive-to-gate ratio.
-run
-let tenth = 0.1*v(vdd_pin)[0]
-let ninety = 0.9*v(vdd_pin)[0]
-meas tran e1 when v(clkc)=$&tenth rise=1
-meas tran e4 when v(clkc)=$&tenth rise=4
-let refdiff = v(refp) - v(refn)
-let highsig = v(high_cmpp) - v(high_cmpn)
-let lowsig = v(low_cmpp) - v(low_cmpn)
-meas tran r1 find refdiff at=e1
-meas tran r4 find refdiff at=e4
-meas tran h1 find highsig at=e1
-meas tran l1 find lowsig at=e1
-meas tran h4 find highsig at=e4
-meas tran l4 find lowsig at=e4
-let ratio = h1/0.54
-let const.centre[0] = 0.54 + (r1 - h1)/ratio
-let const.centre[1] = -0.54 + (-r1 - l1)/ratio
-let const.centre[2] = 0.017 + (r4 - h4)/ratio
-let const.centre[3] = -0.017 + (-r4 - l4)/ratio
-let const.centre[4] = 0
-let c0 = const.centre[0]
-let c1 = const.centre[1]
-let c2 = const.centre[2]
-let c3 = const.centre[3]
-echo centres $&c0 $&c1 $&c2 $&c3
-alterparam high_c1 = $&c0
-alterparam low_c1 = $&c1
-alterparam high_c4 = $&c2
-alterparam low_c4 = $&c3
+* Starting drives put each net input near its nominal trip at tt. The gain
+* from drive to gates is read on every run from the P1 drive.
+let drive = vector(5)*0
+let drive[0] = 0.5537
+let drive[1] = -0.5537
+let drive[2] = 0.01662
+let drive[3] = -0.01662
+let drive[4] = 0.00054
 
-* SEARCH
-* Count-limited bisection of the drive around each centre: 8 halvings of
-* +-25.6 mV leave a bracket of 0.2 mV. A bound that was never simulated stays
-* marked, and a search that ends on one has left its range.
-setplot const
-let lo = vector(5)*0 - 0.0256
-let hi = vector(5)*0 + 0.0256
-let lo_net = vector(5)*0
-let hi_net = vector(5)*0
-let lo_seen = vector(5)*0
-let hi_seen = vector(5)*0
-let step = 0
-while step lt 8
-  setplot const
-  let mid = (lo + hi)/2
-  let m0 = mid[0]
-  let m1 = mid[1]
-  let m2 = mid[2]
-  let m3 = mid[3]
-  let m4 = mid[4]
-  alterparam high_p1 = $&m0
-  alterparam low_p1 = $&m1
-  alterparam high_p4 = $&m2
-  alterparam low_p4 = $&m3
-  alterparam mid_p4 = $&m4
-  reset
-  run
-  let half = 0.5*v(vdd_pin)[0]
-  let tenth = 0.1*v(vdd_pin)[0]
-  let ninety = 0.9*v(vdd_pin)[0]
-  meas tran e1 when v(clkc)=$&tenth rise=1
-  meas tran e4 when v(clkc)=$&tenth rise=4
-  meas tran f1 when v(clkc)=$&ninety fall=1
-  meas tran f4 when v(clkc)=$&ninety fall=4
-  let refdiff = v(refp) - v(refn)
-  let middiff = v(mid) - v(mid)
-  let highsig = v(high_cmpp) - v(high_cmpn)
-  let lowsig = v(low_cmpp) - v(low_cmpn)
-  let midsig = v(mid_cmpp) - v(mid_cmpn)
-  meas tran r1 find refdiff at=e1
-  meas tran r4 find refdiff at=e4
-  meas tran rm find middiff at=e4
-  meas tran h1 find highsig at=e1
-  meas tran l1 find lowsig at=e1
-  meas tran h4 find highsig at=e4
-  meas tran l4 find lowsig at=e4
-  meas tran s4 find midsig at=e4
-  meas tran dh1 find v(high_op) at=f1
-  meas tran dl1 find v(low_op) at=f1
-  meas tran dh4 find v(high_op) at=f4
-  meas tran dl4 find v(low_op) at=f4
-  meas tran dm4 find v(mid_op) at=f4
-  echo step $&step drives $&m0 $&m1 $&m2 $&m3 $&m4 decisions $&dh1 $&dl1 $&dh4 $&dl4 $&dm4
-  let const.net[0] = h1 - r1
-  let const.net[1] = l1 + r1
-  let const.net[2] = h4 - r4
-  let const.net[3] = l4 + r4
-  let const.net[4] = s4 - rm
-  let const.above[0] = dh1 gt half
-  let const.above[1] = dl1 gt half
-  let const.above[2] = dh4 gt half
-  let const.above[3] = dl4 gt half
-  let const.above[4] = dm4 gt half
-  setplot const
-  let hi = above*mid + (1 - above)*hi
-  let hi_net = above*net + (1 - above)*hi_net
-  let hi_seen = above + (1 - above)*hi_seen
-  let lo = (1 - above)*mid + above*lo
-  let lo_net = (1 - above)*net + above*lo_net
-  let lo_seen = (1 - above) + above*lo_seen
-  let step = step + 1
+* The trials are steered by the latch's own imbalance, OB less OA in mV when
+* the mean of OA and OB has fallen by drop below VDD, which grows with the
+* net input through the trip. At P3 and P4 it is read early in the
+* regeneration, where it is linear over +-10 mV and crosses zero at the trip.
+* At P1 the kick moves the decision later, so the imbalance is read later and
+* still lies about 0.5 mV from the trip. It steers only the first steps there.
+let drop = vector(5)*0 + 0.2
+let drop[0] = 0.6
+let drop[1] = 0.6
+let slope = vector(5)*0 + 6.7
+let slope[0] = 25
+let slope[1] = 25
+
+let runs = 10
+let long_stop = 28.6n
+let short_stop = 10.6n
+let limit = 0.4
+let range = 24
+let rows = 3*runs*2
+let trial_search = vector(rows)*0
+let trial_net = vector(rows)*0
+let trial_above = vector(rows)*0
+let row = 0
+
+let set_number = 1
+dowhile set_number le 2
+  let count = vector(5)*0
+  let lo = vector(5)*0
+  let hi = vector(5)*0
+  let lo_seen = vector(5)*0
+  let hi_seen = vector(5)*0
+  let done = vector(5)*0
+  let start = vector(5)*0
+  let last_net = vector(5)*0
+  let last_steer = vector(5)*0
+  let last_above = vector(5)*0
+  let stuck = vector(5)*0
+  let run = 0
+  dowhile run lt runs
+    * Once the P3 and P4 searches of the set are done, a run stops after P1.
+    let active = member*(1 - done)
+    let long = mean(active*late_phase) gt 0
+    if long
+      let stop = long_stop
+    else
+      let stop = short_stop
+    end
+
+    * BOTTOM PLATES
+    * residue placed after track, then moved after P1 and after P3
+    if set_number eq 1
+      let level1 = drive[0]/2
+      let level3 = drive[4]/2
+      let level4 = drive[3]/2
+    else
+      let level1 = drive[1]/2
+      let level3 = drive[2]/2
+      let level4 = drive[2]/2
+    end
+    let p1_high = 0.6 + level1
+    let p1_low = 0.6 - level1
+    let p3_high = 0.6 + level3
+    let p3_low = 0.6 - level3
+    let p4_high = 0.6 + level4
+    let p4_low = 0.6 - level4
+    alter @vdp[pwl] = [ 0 0.6 8n 0.6 8.3n $&p1_high 12.5n $&p1_high 13.5n $&p3_high 24.6n $&p3_high 25.6n $&p4_high ]
+    alter @vdn[pwl] = [ 0 0.6 8n 0.6 8.3n $&p1_low 12.5n $&p1_low 13.5n $&p3_low 24.6n $&p3_low 25.6n $&p4_low ]
+
+    save v(vdd_pin) v(clkc) v(cmpp) v(cmpn) v(refp) v(refn)
+    save v(high_p) v(high_n) v(low_p) v(low_n) v(mid_p) v(mid_n)
+    save v(xcmph.oa) v(xcmph.ob) v(xcmpl.oa) v(xcmpl.ob) v(xcmpm.oa) v(xcmpm.ob)
+    tran 50p $&stop 0 50p
+    let last = length(time) - 1
+    let end_time = time[last]
+    if end_time lt stop - 1p
+      echo ERROR: run $&run of set $&set_number stopped at $&end_time s
+      quit 1
+    end
+
+    * EDGES
+    * CLKC at 10 % of VDD for the nets, at half VDD for the decisions
+    let supply = v(vdd_pin)[0]
+    let tenth = 0.1*supply
+    let half = 0.5*supply
+    let sig = v(cmpp) - v(cmpn)
+    let ref = v(refp) - v(refn)
+    let high_out = v(high_p) - v(high_n)
+    let low_out = v(low_p) - v(low_n)
+    let mid_out = v(mid_p) - v(mid_n)
+    let high_mean = (v(xcmph.oa) + v(xcmph.ob))/2
+    let low_mean = (v(xcmpl.oa) + v(xcmpl.ob))/2
+    let mid_mean = (v(xcmpm.oa) + v(xcmpm.ob))/2
+    let high_apart = 1000*(v(xcmph.ob) - v(xcmph.oa))
+    let low_apart = 1000*(v(xcmpl.ob) - v(xcmpl.oa))
+    let mid_apart = 1000*(v(xcmpm.ob) - v(xcmpm.oa))
+    let level = supply - drop
+    let net = vector(5)*0
+    let out = vector(5)*0
+    let steer = vector(5)*0
+
+    * P1
+    meas tran edge1 when v(clkc)=$&tenth rise=1
+    meas tran clock1 when v(clkc)=$&half rise=1
+    meas tran sig1 find sig at=edge1
+    meas tran ref1 find ref at=edge1
+    let read1 = clock1 + 0.8n
+    meas tran out0 find high_out at=read1
+    meas tran out1 find low_out at=read1
+    let early0 = level[0]
+    let early1 = level[1]
+    meas tran at0 when high_mean=$&early0 fall=1 td=clock1
+    meas tran at1 when low_mean=$&early1 fall=1 td=clock1
+    meas tran steer0 find high_apart at=at0
+    meas tran steer1 find low_apart at=at1
+    let net[0] = 1000*(sig1 - ref1)
+    let net[1] = 1000*(sig1 + ref1)
+    let out[0] = out0
+    let out[1] = out1
+    let steer[0] = steer0
+    let steer[1] = steer1
+
+    * P3 AND P4
+    if long
+      meas tran edge3 when v(clkc)=$&tenth rise=3
+      meas tran edge4 when v(clkc)=$&tenth rise=4
+      meas tran clock3 when v(clkc)=$&half rise=3
+      meas tran clock4 when v(clkc)=$&half rise=4
+      meas tran sig3 find sig at=edge3
+      meas tran sig4 find sig at=edge4
+      meas tran ref4 find ref at=edge4
+      let read3 = clock3 + 0.8n
+      let read4 = clock4 + 0.8n
+      meas tran out2 find high_out at=read4
+      meas tran out3 find low_out at=read4
+      meas tran out4 find mid_out at=read3
+      let early2 = level[2]
+      let early3 = level[3]
+      let early4 = level[4]
+      meas tran at2 when high_mean=$&early2 fall=1 td=clock4
+      meas tran at3 when low_mean=$&early3 fall=1 td=clock4
+      meas tran at4 when mid_mean=$&early4 fall=1 td=clock3
+      meas tran steer2 find high_apart at=at2
+      meas tran steer3 find low_apart at=at3
+      meas tran steer4 find mid_apart at=at4
+      let net[2] = 1000*(sig4 - ref4)
+      let net[3] = 1000*(sig4 + ref4)
+      let net[4] = 1000*sig3
+      let out[2] = out2
+      let out[3] = out3
+      let out[4] = out4
+      let steer[2] = steer2
+      let steer[3] = steer3
+      let steer[4] = steer4
+    end
+
+    * DECISIONS
+    * read 0.8 ns after the edge, when the output pair must have parted
+    let undecided = active*(abs(out) lt half)
+    if mean(undecided) gt 0
+      echo ERROR: run $&run of set $&set_number left a comparator undecided 0.8 ns after its edge
+      quit 1
+    end
+    let above = out gt 0
+
+    * RECORD
+    let k = 0
+    dowhile k lt 5
+      if active[k] gt 0.5
+        let trial_search[row] = k
+        let trial_net[row] = net[k]
+        let trial_above[row] = above[k]
+        let row = row + 1
+      end
+      let k = k + 1
+    end
+    echo set $&set_number run $&run active $&active net $&net mV above $&above imbalance $&steer mV
+
+    * BRACKET
+    let take_hi = active*above*((1 - hi_seen) + hi_seen*(net lt hi))
+    let take_lo = active*(1 - above)*((1 - lo_seen) + lo_seen*(net gt lo))
+    let hi = take_hi*net + (1 - take_hi)*hi
+    let hi_seen = hi_seen + take_hi*(1 - hi_seen)
+    let lo = take_lo*net + (1 - take_lo)*lo
+    let lo_seen = lo_seen + take_lo*(1 - lo_seen)
+    let both = lo_seen*hi_seen
+    let done = both*(hi - lo le limit)
+    if mean(member*(1 - done)) lt 0.1
+      destroy $curplot
+      break
+    end
+
+    * NEXT TRIAL
+    * A secant through the last two trials (the nominal slope on the first)
+    * estimates the trip. Until the trip is bracketed, the trial steps a third
+    * of the way and 1 mV beyond the estimate, so that it lands on the far
+    * side, and the step doubles with every trial that lands on the same side
+    * as the one before. The latch drain acts after the imbalance is read, so
+    * the estimate can miss by several mV, and inside a bracket it only
+    * steers while the bracket is wider than 1.6 mV, kept a quarter of the
+    * bracket from either bound. Narrower brackets are halved.
+    if run eq 0
+      let start = net
+    end
+    let count = count + active
+    let same = (count gt 1)*(above eq last_above)
+    let stuck = same*(stuck + 1)
+    let moved = net - last_net
+    let usable = (count gt 1)*(abs(moved) gt 0.01)
+    let secant = (steer - last_steer)/(moved + (1 - usable))
+    let fit = usable*(secant gt 0)
+    let rate = fit*secant + (1 - fit)*slope
+    let estimate = net - steer/rate
+    let across = (1 - above) - above
+    let agrees = (estimate - net)*across gt 0
+    let estimate = agrees*estimate + (1 - agrees)*net
+
+    let outside = estimate + across*(abs(estimate - net)/3 + 1)*2^stuck
+    let floor = start - range
+    let ceiling = start + range
+    let outside = outside*(outside gt floor) + floor*(outside le floor)
+    let outside = outside*(outside lt ceiling) + ceiling*(outside ge ceiling)
+
+    let floor = lo + 0.25*(hi - lo)
+    let ceiling = hi - 0.25*(hi - lo)
+    let inner = estimate*(estimate gt floor) + floor*(estimate le floor)
+    let inner = inner*(inner lt ceiling) + ceiling*(inner ge ceiling)
+    let wide = (hi - lo) gt 1.6
+    let inner = wide*inner + (1 - wide)*(lo + hi)/2
+
+    let target = both*inner + (1 - both)*outside
+    if set_number eq 1
+      let gain = sig1/drive[0]
+    else
+      let gain = sig1/drive[1]
+    end
+    let drive = drive + active*(1 - done)*(target - net)/(1000*gain)
+    let last_net = active*net + (1 - active)*last_net
+    let last_steer = active*steer + (1 - active)*last_steer
+    let last_above = active*above + (1 - active)*last_above
+    destroy $curplot
+    let run = run + 1
+  end
+
+  let member = 1 - member
+  let set_number = set_number + 1
 end
 
-* OFFSETS
-* net input midway between the last runs on either side of each trip, in mV
-let offset = 500*(lo_net + hi_net)
-let offset_high_p1_mv = offset[0]
-let offset_low_p1_mv = offset[1]
-let offset_high_mv = offset[2]
-let offset_low_mv = offset[3]
-let offset_mid_mv = offset[4]
-let seen = lo_seen + hi_seen
-let bracket_edge = 10 - seen[0] - seen[1] - seen[2] - seen[3] - seen[4]
-print offset_high_p1_mv offset_low_p1_mv offset_high_mv offset_low_mv offset_mid_mv bracket_edge
+* TRIALS
+setplot new
+let trial = vector(row)
+setscale trial
+let search = trial_search[0,row - 1]
+let net_mv = trial_net[0,row - 1]
+let above = trial_above[0,row - 1]
+wrdata trials.dat search net_mv above
 .endc
 .end
