@@ -109,10 +109,11 @@ let drive[4] = 0.00054
 
 * The trials are steered by the latch's own imbalance, OB less OA in mV when
 * the mean of OA and OB has fallen by drop below VDD, which grows with the
-* net input through the trip. At P3 and P4 it is read early in the
-* regeneration, where it is linear over +-10 mV and crosses zero at the trip.
-* At P1 the kick moves the decision later, so the imbalance is read later and
-* still lies about 0.5 mV from the trip. It steers only the first steps there.
+* net input. At P3 and P4 it is read early in the regeneration, where it is
+* linear over +-10 mV. At P1 the kick moves the decision later, so it is read
+* later. The latch drain and the latch act after it, so with mismatch its
+* zero can lie several mV from the trip, and only the decisions bound the
+* offset.
 let drop = vector(5)*0 + 0.2
 let drop[0] = 0.6
 let drop[1] = 0.6

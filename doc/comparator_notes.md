@@ -11,18 +11,20 @@ The input pairs are `nfet_01v8_lvt` W = 8.2 um, L = 1.36 um, nf = 2 (11.2 um2 of
 so a common-mode difference between the SIG and REF pairs acts as a ratio to the overdrive
 instead of an exponential. With that little W/L the pairs alone carry too little current at
 ss_cold to pull the latch through: on a scratch bench with ideal sources the 1 Vu decision rose
-from 1.12 ns (22/1 pairs) to 1.55 ns. The cell therefore has a latch drain, two lvt 1/0.15
-NMOS from DA and DB to ground, gated by CLK delayed through two inverters of 0.42/0.5 devices.
+from 1.12 ns (22/1 pairs) to 1.55 ns. The cell therefore has a latch drain, two lvt NMOS
+from DA and DB to ground, gated by CLK delayed through two inverters of 0.42/0.5 devices.
 The delay tracks the corner, so the drain turns on once most of the integration is done. On the
-scratch bench this gave 0.75 ns at ss_cold, 0.47 ns at tt and 0.35 ns at ff_hot for 1 Vu, with
-correct decisions down to 0.47 mV.
+scratch bench the first drain (1/0.15) gave 0.75 ns at ss_cold, 0.47 ns at tt and 0.35 ns at
+ff_hot for 1 Vu, with correct decisions down to 0.47 mV. Its current mismatch lands on DA and
+DB without the integration gain that divides the latch's own offset, and it dominated the P4
+offsets (failure 16), so the drain devices are now 1/0.3: half the strength and twice the area.
 
 | Device | Size | Reason |
 |---|---|---|
 | input pairs | lvt 8.2/1.36, nf = 2 | 11.2 um2 at W/L = 6 |
 | tail | 24/0.15 | not the limit at ss_cold |
 | latch | lvt NMOS 1/0.15, PMOS 1/0.15 | small, its offset is divided by the integration gain |
-| latch drain | lvt 1/0.15 on CLK delayed by two 0.42/0.5 inverters | latch current at ss_cold |
+| latch drain | lvt 1/0.3 on CLK delayed by two 0.42/0.5 inverters | latch current at ss_cold; 0.3 um long for matching, as long as the 1 Vu decision stays within 1 ns |
 | resets | PMOS 0.5/0.15 on OA, OB and between them, 1/0.15 on DA, DB | no history between phases |
 | outputs | lvt NMOS 1.5/0.15, PMOS 0.7/0.15 | low threshold, both outputs low while undecided |
 
@@ -59,6 +61,49 @@ the run. Vu is read from the REF-DAC's P4 step.
 - `wrong_decisions`: judged decisions against the sign of their margin.
 - `net_kick_mv`: largest move of that net input from its 10 % value until the decision, for
   CMP_HIGH and CMP_LOW at P1 and P4 within 17 Vu of the threshold.
+
+## comparator_offset
+
+The bench holds one copy of the converter's comparator environment. CMPP and CMPN carry all
+three comparators with four registers on each of their outputs, and REFP and REFN carry the
+REF-DAC with its bootstrapped reset, its isolation cell and the clocked dummy, whose outputs are
+unloaded as in the converter. CMP_MID's hold node, the VCM divider, phase_logic and the supply
+decaps are the converter's, fed from the converter's sources. Only the SIG-DAC is reduced, to
+one 3 pF MIM top plate a side, sampled at VREF/2 through bootstrap_switch from 50 ohm, whose
+bottom plate is driven from 50 ohm to place the residue at each phase. Every bus therefore
+carries the same firing gate sets as in the converter. We chose this over two load comparators
+on each of three SIG buses, because the loads' REF pairs would have needed a REF-DAC of their
+own to keep REFP and REFN at three gate sets.
+
+One front end holds one residue a phase, so the five searches run in two sets of runs:
+
+| Set | P1 | P3 | P4 |
+|---|---|---|---|
+| 1 | CMP_HIGH (`offset_high_p1_mv`) | CMP_MID (`offset_mid_mv`) | CMP_LOW (`offset_low_mv`) |
+| 2 | CMP_LOW (`offset_low_p1_mv`) | | CMP_HIGH (`offset_high_mv`) |
+
+CMP_MID is read at P3. Its REF gates sit on MID at every phase, and its neighbours' REF pairs
+sit at +-4 Vu, mirror images about its zero threshold as they are at +-1 Vu at P4.
+
+- A trial reads the net input, the SIG difference at the gates less the comparator's own REF
+  difference, when CLKC crosses 10 % of VDD. The decision is read 0.8 ns after CLKC crosses
+  half VDD, and an output pair that has not parted by then voids the run.
+- Between runs the bottom-plate levels are rewritten with `alter`, so the deck is parsed once
+  and all runs of a sample share its mismatch.
+- The next trial comes from a secant through the last two trials of the latch imbalance (OB less
+  OA when the mean of OA and OB has fallen 0.2 V below VDD at P3 and P4, 0.6 V at P1). Until the
+  trip is bracketed the trial steps past the estimate, doubling the step while the decisions stay
+  on one side. Brackets wider than 1.6 mV take the estimate, kept a quarter of the bracket from
+  either bound, and narrower ones are halved. Each set stops at 10 runs.
+- A run stops 1 ns after the P4 edge (28.6 ns), or 1 ns after the P1 edge once only the P1
+  search of its set is open.
+- `sar7/offset.py` takes, for each search, the highest net read below the trip and the lowest
+  read above it. The offset is their middle. `bracket_edge` counts the searches that never read
+  one side or closed to no better than 0.4 mV, and such a search prints no offset. Two trials may
+  cross by up to 0.1 mV, the comparator's memory of earlier decisions, and more voids the run.
+
+A bracket of 0.4 mV leaves each offset within 0.2 mV, which adds under 0.01 mV to a sigma of
+4 mV. Two 2-sample runs with brackets of 0.2 and 0.4 mV agreed within 0.17 mV on every offset.
 
 ## Earlier cell
 
@@ -248,17 +293,64 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
       samples, so both searches ended at the edge of their +-25.6 mV range
       (`bracket_edge` = 2). P4 offsets of -18.6 and -8.2 mV (high), 2.2 and 3.7 mV (low) and
       -5.8 and 13.2 mV (mid) followed.
-    - *Cause, most likely:* every comparator has its own SIG bus with one firing gate set,
-      while the REF buses carry three and CMP_MID's REF gates sit on 1 pF. The kick is then far
-      from mirrored, unlike in the converter, and shifts the trip by tens of mV.
-    - *Next:* two more clocked comparators on each SIG bus, so that every bus carries three
-      gate sets as in the converter.
+    - *Cause:* every comparator had its own SIG bus with one firing gate set, while the REF
+      buses carried three and CMP_MID's REF gates sat on 1 pF. Two more causes were found on
+      the way (failures 14 and 15).
+    - *Fix:* the bench now holds one copy of the converter's comparator environment and runs
+      its searches in two sets (see comparator_offset above).
+14. **VCM started 20 mV high in the offset bench.** Runs: scratch front-end runs at tt, nominal.
+    - *Seen:* at the first P1 edge the REF common mode was 0.616 V against 0.599 V on the SIG
+      buses, and 0.607 V at the second conversion. At P1 only the upper device of each pair
+      conducts, so the CMP_HIGH trip moves by twice that difference.
+    - *Cause:* the divider sits at 0.62 V at DC, so that the charge taken by every REF-DAC reset
+      brings it to VREF/2 in steady state, and it settles through about 50 ns. From the
+      operating point the first conversions never reach that state.
+    - *Fix:* `.ic` starts VCM at VREF/2. The common-mode difference at P1 is then -0.6 mV, at P3
+      -0.2 mV and at P4 -0.2 mV.
+15. **The P1 trips sit 29.6 mV out at tt, nominal.** Run: `comparator_offset --corner tt
+    --samples 0`, with the 1/0.15 drain.
+    - *Seen:* CMP_HIGH trips at +29.6 mV of net input and CMP_LOW at -29.6 mV, while the P4
+      trips sit at +-0.53 mV and CMP_MID at +0.06 mV.
+    - *Cause:* the kick at a P1 trip, which the SIG side takes about 25 % more of than the REF
+      side (see the open points). It is the converter's own, not the bench's.
+    - *Action:* none in the comparator. Cycle 1 absorbs 10 LSB (187 mV). The searches start
+      at these trips.
+16. **The latch drain dominated the offsets.** Runs: `comparator_offset --corner tt --samples 2`
+    with the 1/0.15 drain, and the same two samples with drains of other sizes.
+    - *Seen:* CMP_LOW at P4 read -24.2 and -24.1 mV, CMP_HIGH at P4 14.7 and -4.6 mV and
+      CMP_MID 13.7 and -13.0 mV, against the 3.3 mV the input pairs alone would give.
+    - *Cause:* the drain turns on with the full gate swing while DA and DB are still near VDD, and
+      its current mismatch lands on those nodes without the integration gain that divides the
+      latch's own offset.
+    - *Attempts:*
+
+      | Drain | Sample 1, CMP_LOW at P4 | Sample 1, CMP_MID | `decision_1vu_ns` at ss_cold |
+      |---|---|---|---|
+      | 1/0.15 | -24.2 mV | 13.7 mV | 0.856 |
+      | 2/0.3, same strength | about -7 mV (search not finished) | about 5.3 mV | 1.216 |
+      | 1/0.3, half strength | -10.6 mV | 7.3 mV | 0.990 |
+
+      The decision times come from `comparator_kick --corner ss_cold`, the 1/0.15 figure from the
+      run recorded under the open points. The 2/0.3 devices load the 0.42/0.5 delay inverter with
+      four times the gate, so the drain turns on late.
+    - *Fix:* 1/0.3, the longest drain that keeps the 1 Vu decision within 1 ns at ss_cold.
+      The 30-sample figures are in the open points.
+17. **The latch imbalance misled the searches.** Runs: the nominal run of failure 15 and the
+    2-sample runs of failure 16.
+    - *Seen:* in the nominal run the P1 searches stepped 0.1 mV a run towards a trip they never
+      crossed, because the P1 imbalance crosses zero about 0.6 mV from the trip. With mismatch
+      the P4 imbalance at the CMP_LOW trip read -50 to -60 mV (2/0.3 drain, sample 1), where
+      the nominal slope is 6.7 mV per mV of input.
+    - *Cause:* the drain and latch mismatch act after the imbalance is read.
+    - *Fix:* inside a bracket the estimate only steers while the bracket is wider than 1.6 mV,
+      a quarter of the bracket from either bound, and narrower brackets are halved.
 
 ## Open points
 
 - **Decision time and wrong decisions:** `comparator_kick`, schematic, with the warm-up
-  conversion: 0.856 ns at ss_cold and 0.374 ns at ff_hot for 1 Vu, no wrong decision at either.
-  tt was run only before the warm-up conversion was added.
+  conversion: 0.856 ns at ss_cold and 0.374 ns at ff_hot for 1 Vu with the 1/0.15 drain, no
+  wrong decision at either. With the 1/0.3 drain `comparator_kick --corner ss_cold` gives
+  0.990 ns and no wrong decision. ff_hot and tt have not been rerun on it.
 - **Net kick:** the 15 mV row is missed. Same runs, CMP_HIGH or CMP_LOW near a trip:
 
   | Case | ss_cold | ff_hot |
@@ -273,12 +365,30 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   the trip the SIG gates sit further out than the REF gates and the kicks part further. The
   margin there is 8 to 16 Vu (125 to 250 mV), so no decision went wrong. The bus impedances
   (top plate, isolation switch) belong to other cells.
-- **Offsets:** the offset bench must first carry three gate sets on each SIG bus (failure 13).
-  The latch drain adds two lvt 1/0.15 devices whose mismatch acts after the integration, and
-  its share of the offset is not yet known.
+  With the 1/0.3 drain `comparator_kick --corner ss_cold` reads 31.5 mV.
+- **Offsets:** all five offset rows are missed. Run: `signoff sim signoff/sar7.toml
+  comparator_offset --corner tt --samples 30 -j 2`, schematic, with the 1/0.3 drain. Every
+  search closed (`bracket_edge` = 0 in all 30 samples).
+
+  | Figure | Sigma | Mean | Least | Greatest |
+  |---|---|---|---|---|
+  | `offset_high_p1_mv` | 8.09 mV | +31.66 mV | +14.33 mV | +46.43 mV |
+  | `offset_low_p1_mv` | 8.44 mV | -30.26 mV | -45.50 mV | -11.36 mV |
+  | `offset_high_mv` (P4) | 6.23 mV | +1.87 mV | -10.88 mV | +13.98 mV |
+  | `offset_low_mv` (P4) | 6.71 mV | -2.72 mV | -13.85 mV | +8.00 mV |
+  | `offset_mid_mv` (P3) | 8.80 mV | +1.95 mV | -19.17 mV | +20.69 mV |
+
+  The drain still leads. A longer drain needs a stronger delay inverter to drive its gate
+  within 1 ns at ss_cold, or a drain arrangement whose mismatch meets the integration gain, and
+  both change devices other than the drain. At P1 only one device of each input pair
+  conducts, so the pairs' share is larger there.
 - **CPU time:** `comparator_kick` took 131 s of CPU at ss_cold and at ff_hot for the
-  calibration and seven conversions. `comparator_offset` takes about 135 s a sample (9 transients of 15 s), so 68 CPU
-  minutes for 30 samples against an aim of 20.
+  calibration and seven conversions. `comparator_offset` took 13.4 runs a sample (12 to 14) in
+  the 30-sample run above, 82 to 223 s a sample with 82 to 114 s on the first eight, while the
+  machine carried other jobs, so about 67 minutes in all against an aim of 25. Most runs are
+  28.6 ns long, because the P3 and P4 searches close no sooner than the P1 searches. Fewer
+  runs need a steering signal that sees the drain, which the latch imbalance does not
+  (failure 17).
 - **Noise:** the `.noise` estimate was removed with its deck, because it copied the old input
   stage. It must be redone for the new pairs.
 - **Power:** not measured on the new cell. The pairs carry less current than the 22/1 pairs, and
