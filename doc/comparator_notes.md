@@ -103,7 +103,12 @@ sit at +-4 Vu, mirror images about its zero threshold as they are at +-1 Vu at P
   cross by up to 0.1 mV, the comparator's memory of earlier decisions, and more voids the run.
 
 A bracket of 0.4 mV leaves each offset within 0.2 mV, which adds under 0.01 mV to a sigma of
-4 mV. Two 2-sample runs with brackets of 0.2 and 0.4 mV agreed within 0.17 mV on every offset.
+4 mV. Two 2-sample runs with brackets of 0.2 and 0.4 mV (1/0.15 drain) agreed within 0.17 mV
+on every offset.
+
+Without mismatch (`comparator_offset --corner tt --samples 0`, schematic, 1/0.3 drain) the
+bench reads +29.60 and -29.60 mV at P1 (failure 15), +0.48 and -0.48 mV at P4 and +0.13 mV for
+CMP_MID, in 8 runs and 80 s, so the two sets are mirror images.
 
 ## Earlier cell
 
