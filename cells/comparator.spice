@@ -20,14 +20,14 @@ xm6 OB OA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * through, so DA and DB are also pulled down once the integration is mostly
 * done. Two slow inverters on CLK set that delay, which tracks the corner.
 * Their current mismatch lands on DA and DB unamplified, so the drain devices
-* are 0.3 um long at half the strength of a 1/0.15: that halves their share of
-* the offset and keeps the 1 Vu decision just inside 1 ns at ss_cold.
-xdl1n clkd_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdl1p clkd_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdl2n clkd clkd_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdl2p clkd clkd_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdra DA clkd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrb DB clkd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* are 2/0.6, four times the area of a 1/0.3 at its strength, and the second
+* delay inverter is four times wider to drive them at the same time.
+xdl1n clkd_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdl1p clkd_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdl2n clkd clkd_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdl2p clkd clkd_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdra DA clkd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrb DB clkd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET
 * The equaliser clears the previous decision from OA and OB.
