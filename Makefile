@@ -87,7 +87,7 @@ build/sine/%.txt: $(foreach chunk,$(SINE_CHUNKS),build/sine/%/chunk$(chunk).log)
 build/sine/%.log: netlists layout
 	@mkdir -p $(dir $@)
 	corner=$(word 3,$(subst /, ,$@)); chunk=$$(basename $@ .log); chunk=$${chunk#chunk}; \
-	$(SIGNOFF) sim signoff/sar7.toml sine --corner $$corner --at chunk=$$chunk --out build/sine/$$corner/chunk$$chunk > $@ 2>&1
+	$(SIGNOFF) sim signoff/sar7.toml sine --corner $$corner --at chunk=$$chunk --samples 0 --out build/sine/$$corner/chunk$$chunk > $@ 2>&1
 
 # CROSSINGS, outside CI: each block's shortest bench and the end chunks of the
 # 32-input set at the four crossings of crossings/sar7_crossings.toml.
@@ -106,7 +106,7 @@ build/crossings/%.log: netlists layout
 	@mkdir -p $(dir $@)
 	corner=$(word 3,$(subst /, ,$@)); run=$(basename $(notdir $@)); bench=$${run%@*}; \
 	at=$$(case $$run in *@*) echo "--at chunk=$${run#*@}";; esac); \
-	$(SIGNOFF) sim crossings/sar7_crossings.toml $$bench --corner $$corner $$at --out build/crossings/$$corner/$$run > $@ 2>&1 || true
+	$(SIGNOFF) sim crossings/sar7_crossings.toml $$bench --corner $$corner $$at --samples 0 --out build/crossings/$$corner/$$run > $@ 2>&1 || true
 
 clean:
 	rm -rf build

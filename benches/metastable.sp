@@ -23,7 +23,7 @@ set wr_vecnames
 * The first search finds where DREG1 sets, the second, within 1.1 mV below,
 * where DREG2 stops setting; the undecided band lies between. alterparam gets
 * the offset as text of six digits, so the input is recorded from the sources.
-let steps = 18
+let steps = 19
 let first_steps = 11
 let low = -0.5
 let high = 0.5

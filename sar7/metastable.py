@@ -47,22 +47,27 @@ def edge(inputs_mv, flags, register, meaning):
 def threshold(searches, inputs_mv, q1_volts, q2_volts, vdd_volts):
     """Middle of CMP_MID's undecided band, the band's width, and the wider of the two brackets.
 
-    The upper edge is where DREG1 (above) sets, the lower edge where DREG2
-    (below) stops setting. Search 1 steers by DREG1 and search 2 by DREG2, but
-    both edges are read from every step, because the first search's steps
-    above its edge also bound the second edge from above.
+    The upper edge is where DREG1 (above) sets, from search 1, which steers by
+    DREG1. The lower edge is where DREG2 (below) stops setting, from search 2,
+    which steers by DREG2, and from the steps of search 1 above the upper edge,
+    which bound it from above. Each edge takes only the steps that bracket it,
+    because two runs microvolts apart near the other edge can read either way.
     """
     searches = [float(number) for number in searches]
     if set(searches) != {1, 2} or searches != sorted(searches):
         raise RunFileError("the bisection file must hold the steps of search 1 (DREG1) and then search 2 (DREG2)")
 
-    upper, upper_width = edge(inputs_mv, [q1 > vdd / 2 for q1, vdd in zip(q1_volts, vdd_volts)], "DREG1", "upper")
+    above = [q1 > vdd / 2 for q1, vdd in zip(q1_volts, vdd_volts)]
     below = [q2 > vdd / 2 for q2, vdd in zip(q2_volts, vdd_volts)]
-    if not any(below):
-        lowest = min(inputs_mv)
+    first = [index for index, number in enumerate(searches) if number == 1]
+    upper, upper_width = edge([inputs_mv[i] for i in first], [above[i] for i in first], "DREG1", "upper")
+
+    lower_rows = [i for i, number in enumerate(searches) if number == 2 or above[i]]
+    if not any(below[i] for i in lower_rows):
+        lowest = min(inputs_mv[i] for i in lower_rows)
         raise RunFileError(f"DREG2 never set down to {upper - lowest:.3f} mV below the DREG1 edge, "
                            f"so the undecided band is wider than {BAND_LIMIT_MV:g} mV")
-    lower, lower_width = edge(inputs_mv, below, "DREG2", "lower")
+    lower, lower_width = edge([inputs_mv[i] for i in lower_rows], [below[i] for i in lower_rows], "DREG2", "lower")
     band = upper - lower
     if abs(band) > BAND_LIMIT_MV:
         raise RunFileError(f"the undecided band is {band:.3f} mV wide, more than {BAND_LIMIT_MV:g} mV")

@@ -18,7 +18,7 @@ INPUT_NAMES = ["v(vref_src)", "v(vinp_s)", "v(vinn_s)"]
 
 # METASTABLE RUN FOLDERS
 
-def bisection_columns(threshold_mv, band_mv=0.0003, first_steps=11, steps=18, disorder=None):
+def bisection_columns(threshold_mv, band_mv=0.0003, first_steps=11, steps=19, disorder=None):
     """Both searches of the deck against a converter whose undecided band is centred on threshold_mv."""
     upper_edge, lower_edge = threshold_mv + band_mv / 2, threshold_mv - band_mv / 2
     low, high = -LSB_MV / 2, LSB_MV / 2
@@ -78,7 +78,7 @@ def metastable_cases():
         "metastable_plus_worst": metastable_folder(65, 63),
         "metastable_no_flip": metastable_folder(64, 63, no_flip),
         "metastable_disordered": metastable_folder(64, 63, disordered),
-        "metastable_wide": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, first_steps=8, steps=15)),
+        "metastable_wide": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, first_steps=8, steps=16)),
         "metastable_band": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, band_mv=0.8)),
         "metastable_band_over": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, band_mv=1.04)),
         "metastable_band_beyond": metastable_folder(64, 63, bisection_columns(THRESHOLD_MV, band_mv=1.6)),

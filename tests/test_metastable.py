@@ -69,7 +69,7 @@ def test_threshold_reads_at_half_supply():
     q1 = [0.85, 0.85, 0, 0]
     q2 = [1.8, 0, 0.85, 0.7]
     middle, band, _ = metastable.threshold(searches, inputs, q1, q2, [1.8, 1.62, 1.62, 1.8])
-    assert middle == pytest.approx(-0.001)
+    assert middle == pytest.approx(-0.002)
     assert band == pytest.approx(0.004)
     with pytest.raises(RunFileError, match="every step read DREG1 clear"):
         metastable.threshold(searches, inputs, q1, q2, [1.8] * 4)
@@ -108,9 +108,9 @@ def test_known_runs(folder, codes, worst, capsys):
 @pytest.mark.parametrize("folder, message", [
     ("metastable_no_flip", "every step read DREG1 set, so no flip of the upper edge"),
     ("metastable_disordered", "DREG1 read clear at 1.171875 mV but not at 0.128174 mV"),
-    ("metastable_wide", "the upper bracket is 45.41 uV wide"),
-    ("metastable_band_over", "the undecided band is 1.042 mV wide, more than 1 mV"),
-    ("metastable_band_beyond", "DREG2 never set down to 1.116 mV below the DREG1 edge"),
+    ("metastable_wide", "the upper bracket is 73.24 uV wide"),
+    ("metastable_band_over", "the undecided band is 1.044 mV wide, more than 1 mV"),
+    ("metastable_band_beyond", "DREG2 never set down to 1.121 mV below the DREG1 edge"),
     ("metastable_low_disordered", "DREG2 read set at"),
     ("metastable_off_threshold", "+0.3998 mV from the threshold"),
     ("metastable_one_conversion", "1 conversions, expected 2"),

@@ -75,7 +75,7 @@ All figures are from the schematic, run with `signoff sim signoff/sar7.toml boot
 | Largest drain-source of xmdis (share of VDD) | 0.897 | 0.913 | 0.786 | |
 | Supply power, three cells (uW) | 63 | 48 | 104 | |
 
-The held-high droop at ff_hot is the off current of the sampling switch towards the 0 V input and of the nfets that hold the bottom plates of xiso and xrst. sampler_nyquist at tt (`signoff sim signoff/sar7.toml sampler_nyquist --corner tt`) gives a largest residual of 0.51 mV, a fitted delay of -212 ps and a gain of 0.9997. It was not rerun at the other corners.
+The held-high droop at ff_hot is the off current of the sampling switch towards the 0 V input and of the nfets that hold the bottom plates of xiso and xrst. The switch-alone near-Nyquist bench (sampler_nyquist) gave a largest residual of 0.51 mV at tt on this cell, a fitted delay of -212 ps and a gain of 0.9997. That bench was then removed, because the whole-sampler bench (`make sampling`) covers the same error with the converter's own neighbours.
 
 ## Voltage stress
 
