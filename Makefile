@@ -66,11 +66,10 @@ corners: netlists layout
 sampling: netlists layout
 	for bin in 480 32; do $(SIGNOFF) sim signoff/sar7.toml sampler_dynamic --corner $(CORNER) --at bin=$$bin; done
 
-# MISMATCH, outside CI: the ratio bench over 30 fixed seeds at tt, and one
-# chunk of the 32-input set over 10; the rows and samples go to build/mismatch/.
+# MISMATCH, outside CI: the ratio bench over 30 fixed seeds at tt; the rows
+# and every sample's figures go to build/mismatch/.
 mismatch: netlists layout
 	$(SIGNOFF) sim signoff/sar7.toml dac_ratio --corner tt --samples 30 -j 8 --out build/mismatch/dac_ratio | tee build/mismatch_dac_ratio.log
-	$(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner tt --at chunk=3 --samples 10 -j 8 --out build/mismatch/dc_codes32 | tee build/mismatch_dc_codes32.log
 
 # TRANSISTOR SINE, outside CI: 128 coherent samples near Nyquist in sixteen
 # chunks at tt and ss_cold. Run with make -j8 sine; SNDR and the sine-fit

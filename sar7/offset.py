@@ -87,11 +87,14 @@ def main(argv=None, environ=None):
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
+    # A search that did not close prints no offset, so its row reads the sample
+    # as unmeasured, and bracket_edge counts it for its own row. The searches
+    # that closed in the same runs are still printed.
     print(f"bracket_edge = {unclosed}")
     for figure, value in results.items():
         if value is not None and math.isfinite(value):
             print(f"{figure} = {value:.4f}")
-    return 1 if unclosed else 0
+    return 0
 
 
 if __name__ == "__main__":

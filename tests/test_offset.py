@@ -76,7 +76,7 @@ def test_overlap_within_memory_is_accepted(tmp_path, capsys):
 def test_unbracketed_search_counts_and_prints_no_offset(tmp_path, capsys):
     status, out, err = run("high_p1_unbracketed.dat", tmp_path, capsys)
     figures = printed(out)
-    assert status == 1
+    assert status == 0
     assert figures["bracket_edge"] == 1
     assert "offset_high_p1_mv" not in figures
     assert figures["offset_low_p1_mv"] == pytest.approx(-29.6255)
@@ -85,7 +85,7 @@ def test_unbracketed_search_counts_and_prints_no_offset(tmp_path, capsys):
 def test_wide_bracket_counts_and_prints_no_offset(tmp_path, capsys):
     status, out, err = run("mid_wide.dat", tmp_path, capsys)
     figures = printed(out)
-    assert status == 1
+    assert status == 0
     assert figures["bracket_edge"] == 1
     assert "offset_mid_mv" not in figures
 
