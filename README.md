@@ -42,11 +42,55 @@ The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's devi
 
 ## Results
 
-RESULTS_TABLE
+Figures from the full `signoff run signoff/sar7.toml` of this revision in the project tree (KLU, fixed seeds), with the SIG-DAC array extracted in every converter bench and every other block as schematic. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. That run ended SIGNOFF FAIL only because its pending list was then stale; the list in `signoff/pending` was written from it.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| codes_typical: largest code error, 64 DC inputs | 1 LSB | 1 | | | met |
+| codes_corners: largest code error, 32 DC inputs, array extracted | 1.5 LSB | 1 | 1 | 1 | met |
+| metastable_code: input 0.2 mV from the CMP_MID threshold | 2 LSB | 1 | 1 | 1 | met, undecided band under 16 uV |
+| offset_sigma_cmp_low, mid, high (P4 step, CMP_MID at P3, 30 samples) | 6 mV | 5.38, 4.47, 5.39 | | | met |
+| power_typical (VDD 0.85 mW, VREF 0.25 mW) | 0.8 mW | 1.10 | | | missed; the 0.5 mW stretch row is missed too |
+| sndr_nyquist, model_agreement, encoder rows | | | | | not built |
+| forced NCE in each of P1 to P4: code error, misses | 1 LSB, 0 | 0, 0 | 0, 0 | 0, 0 | met (own rows) |
+| hand-over gap at the switch gates | 100 ps | 223 | 331 | 194 | met (own row) |
+| sampled gain against the SIG-DAC unit | ±0.8 % | +0.49 | -0.57 | +0.51 | met (own row) |
+| REF-DAC threshold against SIG-DAC units, P1 / P2 / P3 / P4 | ±10, ±3 % | -1.3 / 0.1 / 1.9 / 2.1 | 0.8 / 0.7 / 1.2 / 2.4 | -1.7 / 0.0 / 0.3 / -1.4 | met (own rows) |
+| bootstrapped switch resistance, 0.1 to 1.1 V | 80 ohm | 66.6 | 72.2 | 77.0 | met (own row) |
+| hold droop over 25 ns | 0.9 mV | 0.001 | 0.000 | 0.447 | met (own row) |
+| switch stress, largest Vgs, Vgd or Vds over VDD | 1.0 | 1.133 | 1.113 | 1.128 | missed (own row) |
+| SIG less REF common mode at a compare edge | 3 mV | 8.2 | 9.0 | 8.3 | missed (own row) |
+| comparator decision, 1 V_u | 1 ns | 0.649 | 1.040 | 0.501 | missed at ss_cold (own row) |
+| comparator wrong decisions | 0 | 0 | 0 | 0 | met (own row) |
+| net kick at a trip, SIG less REF | 15 mV | 27.0 | 3.3 | 17.8 | missed at tt and ff_hot (own row) |
+| offset sigma at the P1 step, low and high | 6 mV | 10.8, 10.1 | | | missed; 5 and 3 samples' P1 searches did not close (own rows) |
+| codes with mismatch, top chunk of the 32-input set, 5 samples | 1.5 LSB | 1 | | | met (own row) |
+| sampled gain and REF ratios P2 to P4 with mismatch, 10 samples | ±0.8, ±3 % | 0.50 to 0.60; P4 0.12 to 2.61 | | | met (own rows) |
+
+`signoff run signoff/sigdac.toml` passes on the drawn array: DRC clean in KLayout and Magic, LVS match, and group weights within 0.036 LSB of their units at tt, 0.031 at ss_cold and 0.043 at ff_hot on the extraction (doc/layout_notes.md). The planted faults are caught: a unit wired to the wrong group by LVS, and the boot capacitor's pfet on the wrong phase by the isolation-switch resistance row.
+
+The codes that miss by one LSB are single inputs within a few tenths of an LSB of a code edge (for example x = 121.45 reads 122 at every corner). The missed own rows are listed with their causes and attempts in `signoff/pending`, and doc/design_notes.md keeps each failure met on the way with its cause and fix.
 
 ## Run times
 
-CPU_TABLE
+CPU minutes of each bench in that full run, one thread a run, with the machine's 8 cores all busy (the crossing runs of `make crossings` shared it at lower priority):
+
+| Bench | Runs | Longest run | CPU minutes |
+|---|---|---|---|
+| comparator_offset | 30 samples at tt | 10.5 min | 157 |
+| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 5.6 min | 86 |
+| metastable | 1 a corner | 17.4 min | 50 |
+| dc_codes64 | 8 chunks at tt | 5.2 min | 40 |
+| dac_ratio | 1 a corner, and 10 samples at tt | 2.3 min | 26 |
+| comparator_kick | 1 a corner | 3.9 min | 11 |
+| forced_nce | 1 a corner | 3.3 min | 9 |
+| power | 1 at tt | 9.3 min | 9 |
+| handover | 1 a corner | 2.6 min | 8 |
+| cm_check | 1 a corner | 2.4 min | 7 |
+| bootstrap_switch, and its planted fault | 1 a corner each | 1.1 min | 4 |
+| sum | | | 407 |
+
+The whole run took 53 minutes of wall time and 401 CPU minutes, against an aim of 30 minutes and a budget of 180 CPU minutes. On a 2-core machine it would not finish within CI's 120 minutes. This is listed in `signoff/pending` (ci_budget). `signoff run signoff/sigdac.toml` adds about 5 CPU minutes.
 
 ## Set-up and use
 
