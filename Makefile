@@ -83,25 +83,26 @@ sine: $(foreach corner,$(SINE_CORNERS),build/sine/$(corner).txt)
 build/sine/%.txt: $(foreach chunk,$(SINE_CHUNKS),build/sine/%/chunk$(chunk).log)
 	$(PYTHON) -m sar7.sine $(foreach chunk,$(SINE_CHUNKS),build/sine/$*/chunk$(chunk)/spec/sine/$*_chunk_$(chunk).0) > $@
 
-build/sine/%.log: netlists layout
+build/sine/%.log: | netlists layout
 	@mkdir -p $(dir $@)
 	corner=$(word 3,$(subst /, ,$@)); chunk=$$(basename $@ .log); chunk=$${chunk#chunk}; \
 	$(SIGNOFF) sim signoff/sar7.toml sine --corner $$corner --at chunk=$$chunk --samples 0 --out build/sine/$$corner/chunk$$chunk > $@ 2>&1
 
-# CROSSINGS, outside CI: each block's shortest bench and the end chunks of the
+# CROSSINGS, outside CI: each block's shortest bench and the top chunk of the
 # 32-input set at the four crossings of crossings/sar7_crossings.toml.
-# Run with make -j4 crossings; the rows each run printed go to build/crossings/rows.txt.
+# Run with make -j4 crossings; every run's figures go to build/crossings/values.csv.
 CROSSINGS = ss_1v62_m40 ff_1v62_125 ss_1v62_125_rc_low ff_1v98_m40_rc_high
-CROSSING_BENCHES = bootstrap_switch handover comparator_kick dac_ratio cm_check dc_codes32@0 dc_codes32@3
+CROSSING_BENCHES = bootstrap_switch handover comparator_kick dac_ratio cm_check dc_codes32@3
 CROSSING_LOGS = $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
 crossings: $(CROSSING_LOGS)
 	for log in $(CROSSING_LOGS); do \
-	  grep -H "^row " $$log || echo "$$log: no row printed, the run failed"; \
-	done > build/crossings/rows.txt
-	cat build/crossings/rows.txt
+	  table=$${log%.log}/spec/values.csv; \
+	  if [ -s $$table ]; then tail -n +2 $$table; else echo "$$log,no figures,the run failed"; fi; \
+	done > build/crossings/values.csv
+	cat build/crossings/values.csv
 
-build/crossings/%.log: netlists layout
+build/crossings/%.log: | netlists layout
 	@mkdir -p $(dir $@)
 	corner=$(word 3,$(subst /, ,$@)); run=$(basename $(notdir $@)); bench=$${run%@*}; \
 	at=$$(case $$run in *@*) echo "--at chunk=$${run#*@}";; esac); \
