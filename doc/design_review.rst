@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 1 ns gap leaves the REF-DAC 32-step at 17.9 of 32 V_u at P1 at ss_cold, so k = 22 reads 41.
      - Breaks codes_corners
      - Gap of 2 ns. REF step and B2/A3 drivers settle with a time constant of 0.35 ns or less.
-     - ``dac_ratio`` (ref_ratio_p1_pct, ref_p1_drift_pct) at every corner, ``dc_codes32`` at ss_cold
+     - ``dac_ratio`` (ref_ratio_p1_pct at the P1 CLKC edge) at every corner, ``dc_codes32`` at ss_cold
    * - F3
      - B2/A3 drivers start 0.24 ns before the bootstrapped switch is off (gain +2.5 %). A REF step during VCM reset moves the late thresholds by 0.64 V_u.
      - Loses margin

@@ -27,7 +27,7 @@ At 1.62 V and -40 C a regular-threshold transmission gate passing about 1 V had 
 The hand-over bench at ss_cold showed the REF step starting 1.16 ns after P0 fell, and `dac_ratio` read the threshold at only 48 % of its final value at the P1 edge.
 
 - The steps were gated after the buffered ISO net, four gates behind the hand-over decision, and the REF drivers were weak.
-- Fix: the inverted steps, which drive the slow REFP pull-ups, come from a NAND one gate after the hand-over, and complementary step buffers replace the drivers' own inverters. The threshold now reaches 99 % by the P1 edge at every corner (`dac_ratio`, ref_ratio_p1_pct and ref_p1_drift_pct).
+- Fix: the inverted steps, which drive the slow REFP pull-ups, come from a NAND one gate after the hand-over, and complementary step buffers replace the drivers' own inverters. The threshold now reaches 99 % by the P1 edge at every corner (`dac_ratio`, ref_ratio_p1_pct).
 
 ## Track and hold overlapped when track started
 
