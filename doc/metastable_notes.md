@@ -35,7 +35,20 @@ Every unforced decision before the forced cycle is at least 1.5 LSB from its thr
 
 The post script `python3 -m sar7.forced_nce --data codes.dat` reads the input of each conversion from the sources 5 ns after P0 rises. For each case it prints `nceK_error_lsb` (code less ideal, signed) and `nceK_cycle` (the cycle where sar7.codes flags the NCE, 0 for none). It also prints `max_error_lsb` and `misses`, the number of cases whose DREG1 and DREG2 are not both clear in the forced cycle or whose NCE is flagged in another cycle. The project's own rows hold `max_error_lsb` to 1 LSB and `misses` to 0.
 
-## Results
+## Results on the present converter
+
+The full `signoff run signoff/sar7.toml` of this milestone (SIG-DAC array extracted, everything else schematic) gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| threshold_mv (cycle-1 CMP_MID, differential input) | -0.343 | -0.279 | -0.433 |
+| undecided_band_uv | -0.09 | -0.09 | 15.38 |
+| codes at +0.2 / -0.2 mV (ideal) | 64 / 63 (63 / 63) | 64 / 63 (63 / 63) | 64 / 63 (63 / 63) |
+| max_error_lsb | 1 | 1 | 1 |
+
+The bench now bisects twice: first where DREG1 sets (11 steps over ±0.5 LSB), then where DREG2 stops setting (8 steps over the 1.1 mV below). The post script takes the upper edge from the first search and the lower edge from the second with the first search's steps above its edge, and fails a run whose band is wider than 1 mV. A negative band means that both registers set over a few tenths of a microvolt. Two runs microvolts apart near an edge can read either way, which is why each edge is read only from the steps that bracket it.
+
+## Results with the first-cut comparator
 
 All figures are from the schematic, run with `signoff sim signoff/sar7.toml BENCH --corner CORNER`. They were taken with a first-cut comparator that the present cell replaced, so they describe the benches rather than the present converter. The present figures are those of the full `signoff run` in the README.
 
