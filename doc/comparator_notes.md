@@ -350,6 +350,21 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
     - *Fix:* inside a bracket the estimate only steers while the bracket is wider than 1.6 mV,
       a quarter of the bracket from either bound, and narrower brackets are halved.
 
+18. **A drain of four times the area brought the locked offsets under 6 mV.** Runs:
+  `comparator_offset --corner tt --samples 10` and then the full `signoff run` (30 samples),
+  `comparator_kick --corner ss_cold`, schematic. The drain devices went from 1/0.3 to 2/0.6
+  (lvt, the same strength at four times the gate area), and the second delay inverter to
+  1.68/0.5 so that it drives their gate at about the same time. Over 30 samples the P4
+  sigmas read 5.39 mV (high) and 5.38 mV (low), and CMP_MID 4.47 mV, against 6.23, 6.71 and
+  8.80 mV with the 1/0.3 drain. The 1 Vu decision at ss_cold rose from 0.990 to 1.040 ns, which
+  misses its own 1 ns row. The P1 sigmas read 10.1 and 10.8 mV over the samples whose P1
+  search closed; 8 of the 150 searches ended beyond their 24 mV range.
+19. **A search that did not close voided every figure of its sample.** Run: the 30-sample
+  full run. The post script exited non-zero when a P1 search ended at its range edge, so the
+  P4 and CMP_MID figures of that sample, whose searches had closed, were dropped too, and the
+  locked rows read as unmeasured. The script now prints no offset for the search that did not
+  close, counts it in bracket_edge, and prints the others.
+
 ## Open points
 
 - **Decision time and wrong decisions:** `comparator_kick`, schematic, with the warm-up
@@ -396,5 +411,7 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   (failure 17).
 - **Noise:** the `.noise` estimate was removed with its deck, because it copied the old input
   stage. It must be redone for the new pairs.
-- **Power:** not measured on the new cell. The pairs carry less current than the 22/1 pairs, and
-  the latch drain adds a little.
+- **Power:** the four comparators draw 0.33 mW from VDD at tt in the power bench (debug deck
+  with an ammeter on each block's VDD), against 0.21 mW for milestone 1's cells. The delay
+  inverters of the latch drain switch slowly on 0.5 um channels, and their crowbar current is
+  the first suspect; this was not separated.
