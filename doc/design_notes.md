@@ -110,3 +110,18 @@ The bootstrapped switch's unboosted lead of 1.2 to 1.8 ns, which the sampling us
 `dac_ratio` read the REF levels at the bench's P edges, 0.4 ns before CLKC rises at ss_cold, and so reported a P1 threshold far from its value at the compare.
 
 - Fix: the bench reads the residues and REF levels where CLKC crosses half supply.
+
+## Power over the limit (open)
+
+The power bench reads 1.10 mW at tt (0.85 mW from VDD, 0.25 mW from VREF) against 0.8 mW, up from milestone 1's 0.73 mW. A debug copy of the bench with an ammeter on each block's VDD (five conversions at tt) split the VDD share:
+
+| Block | mW |
+|---|---|
+| comparators, dummy included | 0.33 |
+| phase logic, with its wire loads | 0.30 |
+| bootstrapped switches, eight | 0.14 |
+| registers | 0.06 |
+| SIG-DAC gate logic | 0.03 |
+
+- The eight bootstrapped switches, the wire loads of the phase logic and the comparators' latch drain came with this milestone's repairs. VREF draws about as before (the VCM divider takes 0.07 mW of it).
+- Not yet fixed. The candidates are a smaller comparator tail with a CLKC buffer sized for it, latch-drain delay inverters without the slow crowbar edges, and smaller REF reset switches, which need neither 80 ohm nor a short lead.
