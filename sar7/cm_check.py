@@ -17,10 +17,7 @@ READ_BEFORE_EDGE = 20e-12  # the comparators sample their inputs as CLKC rises
 
 def compare_levels(path):
     """SIG, REF and CMP_MID reference common modes at each CLKC rising edge after the first conversion."""
-    columns = read_wrdata(path)
-    missing = [name for name in (PHASE0, CLOCK, SUPPLY) + BUSES if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+    columns = read_wrdata(path, (PHASE0, CLOCK, SUPPLY) + BUSES)
 
     time = columns["time"]
     conversions = rising_edges(time, columns[PHASE0], columns[SUPPLY])

@@ -72,7 +72,7 @@ def convert(registers):
 
 # WRDATA FILES
 
-def read_wrdata(path):
+def read_wrdata(path, required=()):
     path = Path(path)
     try:
         text = path.read_text()
@@ -101,6 +101,9 @@ def read_wrdata(path):
         rows.append(values)
 
     table = np.array(rows)
+    missing = [name for name in required if name not in names]
+    if missing:
+        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
@@ -121,10 +124,7 @@ def rising_edges(time, clock, supply):
 
 
 def read_conversions(path):
-    columns = read_wrdata(path)
-    missing = [name for name in (TIME, CLOCK, SUPPLY) + REGISTERS if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+    columns = read_wrdata(path, (TIME, CLOCK, SUPPLY) + REGISTERS)
 
     time = columns[TIME]
     if np.any(np.diff(time) < 0):
@@ -158,10 +158,7 @@ def read_conversions(path):
 
 def sampled_inputs(path):
     """Input of each conversion in LSB from the bottom of the range, read from the bench's own sources."""
-    columns = read_wrdata(path)
-    missing = [name for name in INPUT_COLUMNS if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+    columns = read_wrdata(path, INPUT_COLUMNS)
 
     time = columns[TIME]
     edges = rising_edges(time, columns[CLOCK], columns[SUPPLY])

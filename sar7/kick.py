@@ -137,10 +137,7 @@ def unit_threshold(columns, all_phases):
 
 
 def read_run(path):
-    columns = read_wrdata(path)
-    missing = [name for name in COLUMNS if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+    columns = read_wrdata(path, COLUMNS)
     if np.any(np.diff(columns[TIME]) < 0):
         raise RunFileError(f"{path}: time runs backwards")
     if np.any(columns[SUPPLY] <= 0):

@@ -75,20 +75,14 @@ def threshold(searches, inputs_mv, q1_volts, q2_volts, vdd_volts):
 
 
 def read_bisection(path):
-    columns = read_wrdata(path)
-    missing = [name for name in BISECTION_COLUMNS if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+    columns = read_wrdata(path, BISECTION_COLUMNS)
     return threshold(*(columns[name] for name in BISECTION_COLUMNS))
 
 
 # CONVERSIONS
 
 def read_conversion(path):
-    columns = read_wrdata(path)
-    missing = [name for name in INPUT_COLUMNS if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+    columns = read_wrdata(path, INPUT_COLUMNS)
 
     # The first conversion after start is discarded.
     conversions = read_conversions(path)

@@ -63,10 +63,7 @@ def offsets(searches, nets_mv, decisions):
 
 def measure(directory):
     path = Path(directory) / TRIALS_FILE
-    columns = read_wrdata(path)
-    missing = [name for name in COLUMNS if name not in columns]
-    if missing:
-        raise RunFileError(f"{path}: missing columns {' '.join(missing)}")
+    columns = read_wrdata(path, COLUMNS)
     return offsets(*(list(columns[name]) for name in COLUMNS))
 
 
