@@ -60,7 +60,7 @@ signoff: deps netlists layout
 
 # LONGER SWEEPS, results recorded in doc/
 corners: netlists layout
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner; done
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner --samples 0 -j 4; done
 
 # Near-Nyquist bin first, then the slow reference; about 6 minutes each
 sampling: netlists layout
