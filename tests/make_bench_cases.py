@@ -143,7 +143,7 @@ CM_MID_MV = [-0.2, 4.25, 0.0, -1.5, 0.5, -4.0, 0.0, 0.0]
 
 
 def cm_columns(ref_mv, mid_mv, conversions=4, skip_edge=None):
-    period, step = 33.33e-9, 5e-12
+    period, step = 33.33e-9, 50e-12
     time = np.arange(0, (conversions - 1) * period + 2e-9, step)
     p0 = np.where((time % period) < 7.33e-9, VDD, 0.0)
     clock = np.zeros_like(time)
