@@ -90,7 +90,7 @@ CPU minutes of each bench in that full run, one thread a run, with the machine's
 | bootstrap_switch, and its planted fault | 1 a corner each | 1.1 min | 4 |
 | sum | | | 407 |
 
-The whole run took 53 minutes of wall time and 401 CPU minutes, against an aim of 30 minutes and a budget of 180 CPU minutes. On a 2-core machine it would not finish within CI's 120 minutes. This is listed in `signoff/pending` (ci_budget). `signoff run signoff/sigdac.toml` adds about 5 CPU minutes.
+The whole run took 53 minutes of wall time and 401 CPU minutes, and `.ci/run` on a clean clone of this revision took 62 minutes and 426 CPU minutes (last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac), against an aim of 30 minutes and a budget of 180 CPU minutes. On a 2-core machine it would not finish within CI's 120 minutes. This is listed in `signoff/pending` (ci_budget). `signoff run signoff/sigdac.toml` adds about 5 CPU minutes.
 
 ## Set-up and use
 
