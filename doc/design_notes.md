@@ -49,7 +49,7 @@ With the final comparator, dc_codes64 at tt read 2 LSB low on the last input of 
 
 - CMP_MID's REF pair and the REF-bus dummy sat on VCM and kicked it at every decision, and the 24k divider with 3.6 pF recovered slowly. The REF-DAC buses reset to VCM, while the SIG buses follow the input common mode, and the comparator pairs sit near weak inversion, so a few mV between the two moved the P2 threshold by LSBs.
 - A bench that held VCM at 0.6 V through 1 ohm read the same chunk within 1 LSB, which confirmed the cause.
-- Fix: the comparator references sit on VCMC, an RC of about 30 ns from VCM, and the divider is 2 x 6k with 10 pF, so VCM recovers within a conversion. This costs 0.12 mW from VREF.
+- Fix: the comparator references sit on VCMC, an RC of about 30 ns from VCM, and the divider is 2 x 6k with 10 pF, so VCM recovers within a conversion. This costs 0.12 mW from VREF. Milestone 2 replaced VCMC by the MID hold node and a MIM-decoupled VCM (see "VCM pulled down by the REF resets").
 
 ## Converter started from a floating operating point
 
