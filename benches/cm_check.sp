@@ -16,6 +16,7 @@ vinn_src vinn_s 0 pwl(0 {vref/2 - vdiff(x0)/2} {tconv + 12n} {vref/2 - vdiff(x0)
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
+.save v(p0) v(xdut.clkc) v(vdd_pin) v(xdut.cmpp) v(xdut.cmpn) v(xdut.refp) v(xdut.refn) v(xdut.mid)
 .tran 50p {4*tconv + 0.5n} 0 50p
 
 .control

@@ -79,6 +79,7 @@ vinn_src vinn_s 0 pwl(0 {vref/2 - d0/2}
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
+.save v(clkc) v(vdd_pin) v(vref_src) v(cmpp) v(cmpn) v(refp) v(refn) v(mid) v(high_p) v(high_n) v(mid_p) v(mid_n) v(low_p) v(low_n)
 .tran 50p {7*tconv - 1n} 0 50p
 
 .control

@@ -12,6 +12,7 @@ vinn_src vinn_s 0 pwl(0 {vref/2 - vdiff(0)/2} {1*tconv + 12n} {vref/2 - vdiff(0)
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
+.save v(p0) v(vdd_pin) v(vref_src) v(vinp_s) v(vinn_s) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 50p {9*tconv + 0.5n} 0 50p
 
 .control

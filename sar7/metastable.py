@@ -49,20 +49,23 @@ def threshold(searches, inputs_mv, q1_volts, q2_volts, vdd_volts):
 
     The upper edge is where DREG1 (above) sets, from search 1, which steers by
     DREG1. The lower edge is where DREG2 (below) stops setting, from search 2,
-    which steers by DREG2, and from the steps of search 1 above the upper edge,
-    which bound it from above. Each edge takes only the steps that bracket it,
-    because two runs microvolts apart near the other edge can read either way.
+    which steers by DREG2, from the steps of search 1 above the upper edge,
+    which bound it from above, and from the steps of search 1 that read DREG2
+    set, which bound it from below. Search 2 is left out when search 1 has
+    already closed the lower edge. Each edge takes only the steps that can
+    bracket it, because two runs microvolts apart near the other edge can read
+    either way.
     """
     searches = [float(number) for number in searches]
-    if set(searches) != {1, 2} or searches != sorted(searches):
-        raise RunFileError("the bisection file must hold the steps of search 1 (DREG1) and then search 2 (DREG2)")
+    if set(searches) not in ({1}, {1, 2}) or searches != sorted(searches):
+        raise RunFileError("the bisection file must hold the steps of search 1 (DREG1) and then any of search 2 (DREG2)")
 
     above = [q1 > vdd / 2 for q1, vdd in zip(q1_volts, vdd_volts)]
     below = [q2 > vdd / 2 for q2, vdd in zip(q2_volts, vdd_volts)]
     first = [index for index, number in enumerate(searches) if number == 1]
     upper, upper_width = edge([inputs_mv[i] for i in first], [above[i] for i in first], "DREG1", "upper")
 
-    lower_rows = [i for i, number in enumerate(searches) if number == 2 or above[i]]
+    lower_rows = [i for i, number in enumerate(searches) if number == 2 or above[i] or below[i]]
     if not any(below[i] for i in lower_rows):
         lowest = min(inputs_mv[i] for i in lower_rows)
         raise RunFileError(f"DREG2 never set down to {upper - lowest:.3f} mV below the DREG1 edge, "

@@ -69,10 +69,24 @@ def test_threshold_reads_at_half_supply():
     q1 = [0.85, 0.85, 0, 0]
     q2 = [1.8, 0, 0.85, 0.7]
     middle, band, _ = metastable.threshold(searches, inputs, q1, q2, [1.8, 1.62, 1.62, 1.8])
-    assert middle == pytest.approx(-0.002)
-    assert band == pytest.approx(0.004)
+    assert middle == pytest.approx(-0.0015)
+    assert band == pytest.approx(0.003)
     with pytest.raises(RunFileError, match="every step read DREG1 clear"):
         metastable.threshold(searches, inputs, q1, q2, [1.8] * 4)
+
+
+def test_first_search_alone():
+    # search 1 read DREG2 set close below the DREG1 edge, so no search 2 ran
+    searches = [1] * 5
+    inputs = [0.0, -0.004, -0.002, -0.001, -0.0015]
+    q1 = [1.8, 0, 0, 1.8, 0]
+    q2 = [0, 1.8, 1.8, 0, 0]
+    middle, band, width = metastable.threshold(searches, inputs, q1, q2, [1.8] * 5)
+    assert band == pytest.approx(0.00025)
+    assert middle == pytest.approx(-0.001375)
+    assert width == pytest.approx(0.001)
+    with pytest.raises(RunFileError, match="lower bracket"):
+        metastable.threshold(searches, [0.0, -0.04, -0.02, -0.001, -0.0015], q1, q2, [1.8] * 5)
 
 
 def test_search_numbers_required():
