@@ -29,7 +29,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/sigdac_array.gds
+layout: build/layout/sigdac_array.gds build/layout/sigdac_array.pex.spice
 
 build/layout/sigdac_array.gds: layout/sigdac_array.tcl sar7/arrays.py
 	mkdir -p build/layout
@@ -37,6 +37,13 @@ build/layout/sigdac_array.gds: layout/sigdac_array.tcl sar7/arrays.py
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sigdac_array.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# The converter benches simulate this extraction, with parallel fingers merged.
+build/layout/sigdac_array.pex.spice: build/layout/sigdac_array.gds layout/sigdac_extract.tcl sar7/pex.py cells/sigdac_array.spice
+	rm -f build/layout/sigdac_array.magic.spice $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sigdac_extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/sigdac_array.magic.spice || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) -m sar7.pex build/layout/sigdac_array.magic.spice cells/sigdac_array.spice --out $@
 
 layout-png: build/layout/sigdac_array.gds
 	$(PYTHON_EXE) layout/sigdac_png.py $< doc/sigdac_array.png

@@ -305,9 +305,10 @@ dowhile set_number le 2
     * of the way and 1 mV beyond the estimate, so that it lands on the far
     * side, and the step doubles with every trial that lands on the same side
     * as the one before. The latch drain acts after the imbalance is read, so
-    * the estimate can miss by several mV, and inside a bracket it only
-    * steers while the bracket is wider than 1.6 mV, kept a quarter of the
-    * bracket from either bound. Narrower brackets are halved.
+    * the estimate can miss by several mV. Inside a bracket the estimate is
+    * kept a sixth of the bracket, and at least 0.38 mV, from either bound, so
+    * that a trial next to a bound can close the bracket at once. Brackets
+    * narrower than 0.76 mV are halved.
     if run eq 0
       let start = net
     end
@@ -330,11 +331,13 @@ dowhile set_number le 2
     let outside = outside*(outside gt floor) + floor*(outside le floor)
     let outside = outside*(outside lt ceiling) + ceiling*(outside ge ceiling)
 
-    let floor = lo + 0.25*(hi - lo)
-    let ceiling = hi - 0.25*(hi - lo)
+    let margin = (hi - lo)/6
+    let margin = margin*(margin gt 0.38) + 0.38*(margin le 0.38)
+    let floor = lo + margin
+    let ceiling = hi - margin
     let inner = estimate*(estimate gt floor) + floor*(estimate le floor)
     let inner = inner*(inner lt ceiling) + ceiling*(inner ge ceiling)
-    let wide = (hi - lo) gt 1.6
+    let wide = (hi - lo) gt 0.76
     let inner = wide*inner + (1 - wide)*(lo + hi)/2
 
     let target = both*inner + (1 - both)*outside
