@@ -36,7 +36,7 @@ One block a file, in `cells/`. The three generated netlists come from `sar7/arra
 
 Register Q[4(i-1)+j] belongs to cycle i. j = 0 is CMP_HIGH above +s, j = 1 and 2 are CMP_MID above and below zero, and j = 3 is CMP_LOW below -s. Registers of cycles 1 to 3 drive the SIG-DAC. `sar7/codes.py` turns the sixteen register states into the raw sum and the code, and flags a non-complementary error whenever DREG1 equals DREG2.
 
-The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's device generators (doc/layout_notes.md). Its DRC, LVS and extraction run in `signoff/sigdac.toml`.
+The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's device generators (doc/layout_notes.md). Its DRC, LVS and extraction run in `signoff/sigdac.toml`. The converter benches simulate `build/layout/sigdac_array.pex.spice`, which `make layout` extracts with Magic from the flattened array with its parallel fingers merged (`layout/sigdac_extract.tcl`, `sar7/pex.py`); signoff checks it against the schematic and its own extraction.
 
 ![SIG-DAC array](doc/sigdac_array.png)
 
@@ -120,7 +120,7 @@ Longer runs, outside CI, each with its results recorded in doc/:
 | Path | Contents |
 |---|---|
 | cells/ | block netlists, `sar7.spice` at the top |
-| layout/ | the SIG-DAC array's Magic script and its PNG script |
+| layout/ | the SIG-DAC array's Magic drawing and extraction scripts and its PNG script |
 | benches/ | ngspice testbenches; `sar7_harness.inc` holds the supplies, phases and converter instance |
 | sar7/ | array generator, conversion arithmetic, input sets and the benches' post scripts |
 | signoff/ | `sar7.toml` with the locked `sar7.limits.toml`, `sigdac.toml` for the drawn array, and the open items in `pending` |
