@@ -111,6 +111,44 @@ The bootstrapped switch's unboosted lead of 1.2 to 1.8 ns, which the sampling us
 
 - Fix: the bench reads the residues and REF levels where CLKC crosses half supply.
 
+## SIG and REF common modes apart at the far-end P1 compares (open)
+
+cm_check reads 8.2 mV at tt, 9.0 at ss_cold and 8.3 at ff_hot against the 3 mV row (`signoff sim`, schematic, with the 2 um decap fingers; 8.23, 9.03 and 8.34 before them). A copy of the bench that also writes the top plates, VCM, the B2/A3 bottom plates and the currents through each isolation and reset switch splits the worst edge into the difference of the top plates 250 ps before the CLKC crossing, how far each side's top plates moved in the next 230 ps, and the difference of the drops across the isolation switches at the read point (mV):
+
+| Corner, edge | top plates 250 ps before | SIG top moves | REF top moves | drop across the switches | read |
+|---|---|---|---|---|---|
+| tt, P1 of x = 3.6 | -0.5 | -4.5 | -0.9 | -4.2 | -8.2 |
+| ff_hot, P1 of x = 3.6 | +0.8 | -12.8 | -5.7 | -1.9 | -8.3 |
+| ss_cold, P1 of x = 124.4 | +14.2 | -4.3 | +1.2 | +0.3 | +9.0 |
+
+Four causes add up.
+
+- Kick through the isolation switches. At a far-end residue only one SIG gate conducts when the tails fire. At tt the bus at 1.07 V carries 860 uA of kick at the CLKC crossing against 612 uA on REFP at 0.85 V and 32 to 70 uA on the other two buses, and each switch is 63 ohm, so CMPN sits 55 mV below its top plate and REFP 38 mV below its own. The mean of the two SIG drops is then larger than the mean of the two REF drops (-4.2 mV at the read point at tt, -1.9 at ff_hot, nil at ss_cold, where the kick starts later).
+- Top plates of unequal stiffness. 144 of the about 148 units on a SIG top plate reach ground only through their bottom-plate drivers (RC of about 100 ps at tt), while 114 units of each REF top plate are tied to VSS. As CLKC rises, the SIG top plates fall by 1.7 to 2.9 mV at tt (7.5 to 9.9 at ff_hot) against 0 to 0.7 (3.2 to 4.8) on the REF side, at every edge.
+- B2 and A3 still moving at P1. At ss_cold the pull-down gates of B2 and A3 are still rising through 1.19 V 250 ps before the P1 edge. The rising halves are then halfway to VREF and the falling halves have not yet left the input level. The pull-ups (3 um a unit) lead the pull-downs (0.2 um a unit), so at mid-scale the SIG common mode is 21 mV high and falling at 65 mV/ns when CLKC rises (+5.8 mV at the read point). At tt the falling halves of the N side start from 1.166 V at x = 3.6 and are still 65 mV above ground 250 ps before P1, which together with the larger kick adds about 1.7 mV at the far ends.
+- VCM drifting through the bench. The REF resets draw about 48 fC a conversion from VCM (1.4 uA), and VCM relaxes from its operating-point value with a time constant near 100 ns. The REF top plates follow it from 598.1 to 595.1 mV between the first and third measured conversions at tt, while the SIG top plates stay between 596.8 and 597.8 mV at the same edges, so the later edges of the third conversion read about 5 mV higher than those of the first.
+
+Attempts, each in a scratch copy of the bench (worst edge, schematic):
+
+| Change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none | 8.2 | 9.0 | 8.3 |
+| fixed REF units on two bottom plates held at VREF and VSS by devices of SIG-DAC strength | 6.5 | 12.0 | 4.7 |
+| the same through 100 ohm of poly | not run | 11.3 | 6.5 |
+| VCM decoupling cut from 10 pF to 2.5 pF | 5.9 | 12.0 | 6.0 |
+| both of the above, MOS holds | 5.6 | not run | not run |
+| MOS holds with 20 pF on VCM | 8.5 | not run | not run |
+| a second isolation switch in parallel on every bus | 9.6 | 31.2 | not run |
+
+- The softer REF top plates do follow the SIG ones at the CLKC edge (-2.9 against -2.9 mV at tt), but they also lengthen the tail of the 32-step at ss_cold, where the REF common mode then rises by 2.5 to 4 mV into the P1 edge. No hold value that we tried helps at all three corners, so none was kept.
+- A smaller VCM capacitor recovers VCM within a conversion but leaves the REF top plates' own memory, and the drift grows. A larger one slows the drift without changing where VCM settles.
+- A second isolation switch doubles the boost charge drawn from the top plates, lowers VCM further, and leaves the buses 44 mV from their top plates at the far-end P1 edges at ss_cold.
+- What is left needs changes outside these blocks: B2 and A3 at their start levels well before P1 at ss_cold (DRV timing or their pull-downs), less kick at the conducting SIG gate, and a VCM whose loaded level does not depend on the recent conversions.
+
+## Decap fingers shortened
+
+The VREF and VDD decap cell had six 10 by 10 um fingers, whose channel RC (about 0.5 ns on VREF) a quasi-static model does not show. It now has six devices of five 9.84 by 2 um fingers (590 um2 of gate), which give 4.63 pF at 1.2 V and 4.75 pF at 1.98 V at tt, within 0.2 % of the old cell at every corner (ngspice AC at 1 MHz). Short fingers carry more overlap capacitance a square micron, so 1.7 % less gate area keeps the value. Drawn with the kit's generator, each device is 13.1 by 11.9 um against 12.0 by 12.1 um, so the cell grows from about 870 to 940 um2 (8 %), and the six cells on VREF and VDD take about 430 um2 more in all. cm_check at the three corners (within 0.01 mV), dac_ratio and comparator_kick at tt, and dc_codes32 chunk 3 at tt and ss_cold read as before.
+
 ## Power over the limit (open)
 
 The power bench reads 1.10 mW at tt (0.85 mW from VDD, 0.25 mW from VREF) against 0.8 mW, up from milestone 1's 0.73 mW. A debug copy of the bench with an ammeter on each block's VDD (five conversions at tt) split the VDD share:
