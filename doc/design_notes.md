@@ -113,7 +113,7 @@ The bootstrapped switch's unboosted lead of 1.2 to 1.8 ns, which the sampling us
 
 ## SIG and REF common modes apart at the far-end P1 compares (open)
 
-cm_check reads 8.2 mV at tt, 9.0 at ss_cold and 8.3 at ff_hot against the 3 mV row (`signoff sim`, schematic, with the 2 um decap fingers; 8.23, 9.03 and 8.34 before them). A copy of the bench that also writes the top plates, VCM, the B2/A3 bottom plates and the currents through each isolation and reset switch splits the worst edge into the difference of the top plates 250 ps before the CLKC crossing, how far each side's top plates moved in the next 230 ps, and the difference of the drops across the isolation switches at the read point (mV):
+cm_check reads 8.2 mV at tt, 9.0 at ss_cold and 8.3 at ff_hot against the 3 mV row (`signoff sim`, schematic, with the 2 um decap fingers, against 8.23, 9.03 and 8.34 before them). A copy of the bench that also writes the top plates, VCM, the B2/A3 bottom plates and the currents through each isolation and reset switch splits the worst edge into the difference of the top plates 250 ps before the CLKC crossing, how far each side's top plates moved in the next 230 ps, and the difference of the drops across the isolation switches at the read point (mV):
 
 | Corner, edge | top plates 250 ps before | SIG top moves | REF top moves | drop across the switches | read |
 |---|---|---|---|---|---|
