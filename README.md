@@ -30,7 +30,7 @@ One block a file, in `cells/`. The three generated netlists come from `sar7/arra
 | mid_reference | MID VCM RST RSTB VDD VSS | 2 pF hold node for CMP_MID's REF gates, reset to VCM |
 | comparator | INP INN REFP REFN CLK OUTP OUTN VDD VSS | StrongARM with SIG and REF pairs at W/L 6, delayed latch drain, low-threshold output inverters |
 | dreg | D EN RSTB Q VDD VSS | set-only dynamic register |
-| decap | TOP VSS | 5 pF MOS decoupling of VREF and VDD |
+| decap | TOP VSS | 4.6 pF MOS decoupling of VREF and VDD, in 2 um fingers |
 | phase_logic | P0..P4, CLKC, SMP, SMPB, RST, RSTB, ISO, ISOB, DRV, DRVB, EN1..EN4, REF-DAC steps | hand-over sequencing from own transistor gates with junction areas and wire loads |
 | sar7 | VINP VINN VREF VDD VSS P0..P4 Q0..Q15 | top level |
 
