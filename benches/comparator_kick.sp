@@ -66,7 +66,7 @@ xrdn dummy_n en1 rstb qdn vdd_pin 0 dreg
 * so it has settled on the top plates long before sampling ends. The first
 * conversion starts from the operating point, with the boot capacitors empty,
 * and is not judged.
-.param d0={64*vref/128} d1=0 d2=0 d3=0 d4=0 d5=0 d6=0
+.param d0={64*vref/128} d1={d0} d2=0 d3=0 d4=0 d5=0 d6=0
 .func change(k) {k*tconv + 0.3n}
 vinp_src vinp_s 0 pwl(0 {vref/2 + d0/2}
 + {change(1)} {vref/2 + d0/2} {change(1) + 0.2n} {vref/2 + d1/2} {change(2)} {vref/2 + d1/2} {change(2) + 0.2n} {vref/2 + d2/2}
@@ -85,21 +85,25 @@ rinn vinn_s vinn 50
 set num_threads=1
 
 * CALIBRATION
-* A short run to the P1 edge reads the gain from the input to the SIG gates and
-* the P1 threshold, so that the P1 cases sit at the margins they name whatever
-* the corner does to the REF-DAC ratio. Later steps are within 3 % of their
+* A short run to the first P1 edge of conversion 1 reads the gain from the input
+* to the SIG gates and the P1 threshold, so that the P1 cases sit at the margins
+* they name whatever the corner does to the REF-DAC ratio. Vu is the REF step at
+* the P4 edge of the warm-up, the unit the post script judges in. Conversion 1
+* repeats the warm-up input for this run only, because the warm-up samples short
+* at ss_cold (a gain of 0.52 against 0.83). Later steps are within 3 % of their
 * nominal units and need no calibration.
-tran 50p 9.8n 0 50p
+tran 50p 43.6n 0 50p
 let tenth = 0.1*v(vdd_pin)[0]
 let lsb = 2*v(vref_src)[0]/128
 let dcal = 32*lsb
-meas tran tedge when v(clkc)=$&tenth rise=1
+meas tran tunit when v(clkc)=$&tenth rise=4
+meas tran tedge when v(clkc)=$&tenth rise=5
 let ref = v(refp) - v(refn)
 let sig = v(cmpp) - v(cmpn)
+meas tran vu find ref at=tunit
 meas tran threshold find ref at=tedge
 meas tran residue find sig at=tedge
 let gain = residue/dcal
-let vu = gain*lsb
 
 * CASES
 * residue +16 Vu beyond the P1 threshold, for the kick

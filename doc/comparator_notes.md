@@ -3,7 +3,8 @@
 Cell: `cells/comparator.spice` (`comparator INP INN REFP REFN CLK OUTP OUTN VDD VSS`).
 Benches: `benches/comparator_kick.sp` (decision time, wrong decisions and net kick on the
 converter's own front end) and `benches/comparator_offset.sp` (offsets at the P1 and P4 REF
-steps and on VCM). Every figure below is from the schematic netlist.
+steps and on VCM). Every figure below is from the schematic netlist, except that
+`comparator_kick` and its scratch copies simulate the SIG-DAC array from its extraction.
 
 ## Present cell
 
@@ -12,19 +13,20 @@ so a common-mode difference between the SIG and REF pairs acts as a ratio to the
 instead of an exponential. With that little W/L the pairs alone carry too little current at
 ss_cold to pull the latch through: on a scratch bench with ideal sources the 1 Vu decision rose
 from 1.12 ns (22/1 pairs) to 1.55 ns. The cell therefore has a latch drain, two lvt NMOS
-from DA and DB to ground, gated by CLK delayed through two inverters of 0.42/0.5 devices.
+from DA and DB to ground, gated by CLK delayed through two inverters of 0.5 um long devices.
 The delay tracks the corner, so the drain turns on once most of the integration is done. On the
 scratch bench the first drain (1/0.15) gave 0.75 ns at ss_cold, 0.47 ns at tt and 0.35 ns at
 ff_hot for 1 Vu, with correct decisions down to 0.47 mV. Its current mismatch lands on DA and
 DB without the integration gain that divides the latch's own offset, and it dominated the P4
-offsets (failure 16), so the drain devices are now 1/0.3: half the strength and twice the area.
+offsets (failures 16 and 18), so the drain devices are now 2/0.6, the strength of a 1/0.3 pair at
+four times its area.
 
 | Device | Size | Reason |
 |---|---|---|
 | input pairs | lvt 8.2/1.36, nf = 2 | 11.2 um2 at W/L = 6 |
-| tail | 24/0.15 | not the limit at ss_cold |
+| tail | 24/0.15 | not the limit at ss_cold; smaller tails cost P4 offset (failure 20) |
 | latch | lvt NMOS 1/0.15, PMOS 1/0.15 | small, its offset is divided by the integration gain |
-| latch drain | lvt 1/0.3 on CLK delayed by two 0.42/0.5 inverters | latch current at ss_cold; 0.3 um long for matching, as long as the 1 Vu decision stays within 1 ns |
+| latch drain | lvt 2/0.6 on CLK delayed by inverters of 0.84/0.5 and 1.68/0.5 | latch current at ss_cold; long for matching, as long as the 1 Vu decision stays within 1 ns |
 | resets | PMOS 0.5/0.15 on OA, OB and between them, 1/0.15 on DA, DB | no history between phases |
 | outputs | lvt NMOS 1.5/0.15, PMOS 0.7/0.15 | low threshold, both outputs low while undecided |
 
@@ -37,8 +39,10 @@ sampled through bootstrap_switch from 50 ohm sources, with sigdac_logic and ever
 input held at reset. The residue therefore stays where it was sampled, and the REF-DAC steps
 alone change what each phase compares against.
 
-A short run to the first P1 edge reads the gain from the input to the SIG gates and the P1
-threshold, so the P1 cases sit at their margins at every corner. Seven conversions follow:
+A short run to the P1 edge of conversion 1, which repeats the warm-up input, reads the gain from
+the input to the SIG gates and the P1 threshold, and takes Vu from the REF step at the warm-up's
+P4 edge, so the P1 cases sit at their margins at every corner (failure 21). Seven conversions
+follow:
 
 | Conversion | Residue | What it covers |
 |---|---|---|
@@ -364,44 +368,119 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   P4 and CMP_MID figures of that sample, whose searches had closed, were dropped too, and the
   locked rows read as unmeasured. The script now prints no offset for the search that did not
   close, counts it in bracket_edge, and prints the others.
+20. **The net kick at a P1 trip comes from the top plates and from the channel charge.** Runs:
+  `comparator_kick --corner tt` (24/0.15 tail), which read 26.98 mV for CMP_HIGH
+  16.58 Vu beyond its P1 threshold, and a scratch copy of that deck run to conversion 1 with
+  5 ps steps, a 0 V source in every comparator gate lead and the top plates probed.
+    - *Seen:* the tails pull T from 0.47 to 0.07 V within 80 ps of CLKC reaching 40 % of VDD.
+      SIG less REF falls by 31.7 mV at its peak, 35 ps after CLKC crosses half VDD (the bench's
+      50 ps steps read 27.0), and still reads -14.2 mV at the decision, 0.29 ns after that
+      edge. The kick grows with the margin: 7.4 mV at 0.94 Vu, 27.0 mV at 16.6 Vu, 63.0 mV
+      at 49.9 Vu and 104.5 mV at 83.3 Vu in the bench run, about a tenth of the net input.
+    - *Cause at the peak:* by then the CMPP gates had drawn 41.7 fC and the REFP gates 36.7 fC,
+      yet CMPP fell 85.4 mV and REFP 57.9 mV, because TOPP fell 34.6 mV and RTOPP only 14.2 mV.
+      The REF-DAC holds 114 of its 148 units between RTOPP and VSS, while every SIG-DAC unit
+      reaches ground through a bottom-plate driver. For the first 0.2 ns the SIG top plate
+      therefore acts as about 1.2 pF and the REF top plate as about 2.6 pF, and both read
+      3.0 pF after 0.5 ns (106 fC for 34.6 mV, 88 fC for 29.7 mV). The top plates give -20.4 mV
+      of the peak, the isolation switches -7.1 mV (CMPP 50.8 mV below TOPP, REFP 43.7 mV below
+      RTOPP) and the N side -4.2 mV.
+    - *Cause at the decision:* each input device takes about 2/3 Cox W L (Vg - VT - Vt) from its
+      gate as T falls, and 16.6 Vu beyond the trip the SIG gates sit 125 mV above the REF gates.
+      To the decision CMPP gave 87 fC and REFP 70 fC. The largest single part of the difference
+      is the mirror pair of CMP_MID's CMPP device (28.3 fC) and the dummy's REFP device
+      (18.1 fC). The mirror of the REF side cancels these charges only at the trip itself.
+    - *Also seen:* the channels take part of their charge from DA and DB, which rise from 1.78
+      to 2.24 V before they fall. The four tails put 96 um of gate on CLKC, which then rises
+      from 10 to 90 % in about 0.3 ns.
+    - *Effect on the P1 offsets:* at the trip the charges match, but the top plates do not, so
+      the nominal P1 trips sit at +38.99 and -38.99 mV (`comparator_offset --corner tt
+      --samples 0`, schematic), with +1.04 and -1.04 mV at P4 and +0.08 mV for CMP_MID.
+    - *Attempts:* smaller tails slow the channel formation and lighten CLKC, and a switched
+      drain (the input pairs on VSS, with lvt 4/0.15 switches on CLK between their drains and
+      DA, DB, and no tail) keeps the channels formed through the reset. Kick and 1 Vu decision
+      at tt come from the scratch deck over conversions 0 to 2 (50 ps steps, as in the bench),
+      the 1 Vu decision at ss_cold from the same deck at ss_cold. Offsets are from
+      `comparator_offset` at tt, nominal and on the decks of mismatch samples 4 and 6 with only
+      the comparator exchanged, in mV as P4 high / P4 low / CMP_MID.
+
+      | Tail | Kick, tt | 1 Vu, tt | 1 Vu, ss_cold | P1 nominal | Sample 4 | Sample 6 |
+      |---|---|---|---|---|---|---|
+      | 24/0.15 (present) | 27.5 mV | 0.646 ns | 1.040 ns (bench) | +-38.99 | 0.18 / 4.52 / -1.68 | 2.04 / 5.42 / 0.67 |
+      | 6/0.15 | 24.0 mV | 0.621 ns | 0.959 ns | | 3.39 / 5.53 / -2.61 | 2.42 / 6.32 / 0.55 |
+      | 3/0.15 | 20.1 mV | 0.623 ns | 0.942 ns | +28.40, -16.06 | 5.46 / 6.48 / -3.39 | 2.45 / 6.58 / 0.53 |
+      | 1.5/0.15 | 14.9 mV | 0.633 ns | 0.942 ns | | | |
+      | 1/0.15 | 12.2 mV | 0.646 ns | 0.947 ns | +-22.47 | -14.80 / 15.06 / -0.31 | 16.29 / -23.42 / 6.15 |
+      | switched drain | 5.2 mV | 0.281 ns | | +-10.25 | | |
+
+      The 1/0.15 tail also ran as the cell: `comparator_kick --corner ff_hot` read 12.87 mV and
+      0.534 ns, and `comparator_offset --corner tt --samples 6` gave P4 offsets of -14.80 to
+      16.29 mV (high) and -23.42 to 15.06 mV (low), CMP_MID -7.89 to 7.81 mV, and 3 of its 30
+      searches did not close. A weak tail slows the integration at tt while the drain turns on
+      at its own delay, so the drain's mismatch weighs more. The switched drain leaves the
+      channels formed through the reset, which puts about 0.3 pF of gate on each bus: at
+      ss_cold CMPP was still 100 mV above VCM when RST fell after a 43 Vu residue, and Vu fell
+      by 3 % at tt. On a further draw of sample 6 (its devices shift the seeds) it read -6.7 and
+      6.8 mV at P4 with both searches unclosed, and 11.7 mV for CMP_MID.
+    - *Action:* none in the cell. Every tail that meets the kick row or the decision row moved
+      a P4 offset of the two paired samples by more than 1 mV (up to 3.2 mV at 6/0.15 and
+      28.8 mV at 1/0.15), and the locked P4 sigmas stand at 5.38 and 5.39 mV against 6. The 6/0.15 tail is the best trade found (decision 0.959 ns at
+      ss_cold, P4 offsets 0.4 to 3.2 mV worse on the two samples); taking it needs the 30-sample
+      run. The kick left at the peak is the top-plate difference, which belongs to the REF-DAC
+      and SIG-DAC.
+21. **The kick bench aimed its P1 cases with the warm-up's gain.** Runs: `comparator_kick
+  --corner ss_cold` and `--corner ff_hot`, present cell.
+    - *Seen:* at ss_cold the calibration read a gain of 0.524 against 0.838 at tt, so the case
+      meant for 16 Vu beyond the P1 threshold sat at 26.93 Vu and the one meant for 1 Vu at
+      17.19 Vu. Neither was judged as a kick or a 1 Vu case, and the 3.27 mV recorded for the row
+      came from CMP_HIGH 5.94 Vu from its P4 threshold. At ff_hot the 16 Vu case sat at
+      17.14 Vu, just outside the 17 Vu window, because the calibration took Vu as gain times LSB (15.45 mV) while the post
+      script takes the REF step at P4 (14.41 mV). Its 32.42 mV kick was not judged, and the
+      17.91 mV recorded came from CMP_LOW 8.48 Vu beyond its threshold.
+    - *Cause:* the warm-up conversion starts with the boot capacitors empty and samples short at
+      ss_cold (failure 10), and the two Vu definitions differ by the REF-DAC ratio.
+    - *Fix:* the calibration runs to the P1 edge of conversion 1, which repeats the warm-up
+      input for that run, and takes Vu from the REF step at the warm-up's P4 edge.
+22. **At ss_cold the SIG bus is still settling when the comparators fire.** Runs: the scratch
+  deck with the conversion-1 calibration at ss_cold, tails of 1.5/0.15 and 1/0.15.
+    - *Seen:* CMP_HIGH 12.7 Vu beyond its P1 threshold read a net kick of 49.5 and 49.9 mV.
+      180 ps before CLKC reached 10 % of VDD, CMPP stood at 0.726 V against 0.972 V on TOPP,
+      and REFP at 0.717 V against 0.841 V on RTOPP. The net input then rose by 47 mV within
+      100 ps of the CLKC edge, before any tail had pulled T down.
+    - *Cause:* the isolation switch is slow to pass a bus near 1 V at ss_cold, so the SIG bus
+      reaches its top plate at 0.97 V later than the REF bus reaches its own at 0.84 V. This is not a kick of
+      the comparator, and no tail size changes it.
+    - *Action:* none here. The isolation switch is bootstrap_switch in cmp_isolation.
 
 ## Open points
 
-- **Decision time and wrong decisions:** `comparator_kick`, schematic, with the warm-up
-  conversion: 0.856 ns at ss_cold and 0.374 ns at ff_hot for 1 Vu with the 1/0.15 drain, no
-  wrong decision at either. With the 1/0.3 drain `comparator_kick --corner ss_cold` gives
-  0.990 ns and no wrong decision. ff_hot and tt have not been rerun on it.
+- **Decision time and wrong decisions:** `comparator_kick` with the calibration of failure 21,
+  present cell: 0.649 ns at tt, 1.033 ns at ss_cold (CMP_MID 1.02 Vu below at P1 of
+  conversion 2) and 0.501 ns at ff_hot for 1 Vu, no wrong decision at any corner. The 1 ns row
+  is missed at ss_cold. Tails of 6/0.15 and 3/0.15 meet it (0.959 and 0.942 ns on the scratch
+  deck) at a P4 offset cost that needs the 30-sample run (failure 20).
 - **Net kick:** the 15 mV row is missed. Same runs, CMP_HIGH or CMP_LOW near a trip:
 
-  | Case | ss_cold | ff_hot |
-  |---|---|---|
-  | P1, 16 Vu beyond (CMP_HIGH) | 33.2 mV | 41.8 mV |
-  | P1, 8 Vu beyond (CMP_LOW) | 20.5 mV | 21.9 mV |
-  | P1, 1 Vu (CMP_HIGH) | 10.7 mV | 7.0 mV |
-  | P4, within 6 Vu | 5.9 mV at most | 11.3 mV at most |
+  | Case | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | P1, 16 Vu beyond (CMP_HIGH) | 26.35 mV at 16.00 Vu | 34.90 mV at 13.37 Vu | 30.72 mV at 16.00 Vu |
+  | P1, 8 Vu beyond (CMP_LOW) | 14.51 mV at 7.92 Vu | 11.31 mV at 6.93 Vu | 17.02 mV at 7.91 Vu |
+  | P1, 1 Vu (CMP_HIGH) | 7.45 mV at 0.96 Vu | 12.01 mV at 0.82 Vu | 6.08 mV at 0.96 Vu |
+  | P4, within 6 Vu | 4.39 mV at most | 3.27 mV at most | 5.68 mV at most |
 
-  At the P1 trip CMPP moved -59 mV and REFP -47 mV at ss_cold, so the SIG side takes about
-  25 % more kick than the mirrored REF side although the gate sets are mirror images. Beyond
-  the trip the SIG gates sit further out than the REF gates and the kicks part further. The
-  margin there is 8 to 16 Vu (125 to 250 mV), so no decision went wrong. The bus impedances
-  (top plate, isolation switch) belong to other cells.
-  With the 1/0.3 drain `comparator_kick --corner ss_cold` reads 31.5 mV.
-- **Offsets:** all five offset rows are missed. Run: `signoff sim signoff/sar7.toml
-  comparator_offset --corner tt --samples 30 -j 2`, schematic, with the 1/0.3 drain. Every
-  search closed (`bracket_edge` = 0 in all 30 samples).
-
-  | Figure | Sigma | Mean | Least | Greatest |
-  |---|---|---|---|---|
-  | `offset_high_p1_mv` | 8.09 mV | +31.66 mV | +14.33 mV | +46.43 mV |
-  | `offset_low_p1_mv` | 8.44 mV | -30.26 mV | -45.50 mV | -11.36 mV |
-  | `offset_high_mv` (P4) | 6.23 mV | +1.87 mV | -10.88 mV | +13.98 mV |
-  | `offset_low_mv` (P4) | 6.71 mV | -2.72 mV | -13.85 mV | +8.00 mV |
-  | `offset_mid_mv` (P3) | 8.80 mV | +1.95 mV | -19.17 mV | +20.69 mV |
-
-  The drain still leads. A longer drain needs a stronger delay inverter to drive its gate
-  within 1 ns at ss_cold, or a drain arrangement whose mismatch meets the integration gain, and
-  both change devices other than the drain. At P1 only one device of each input pair
-  conducts, so the pairs' share is larger there.
+  At ss_cold the 16 Vu case lands at 13.37 Vu, and its figure includes the bus settling of
+  failure 22. The peak at tt and ff_hot is the top-plate difference and the channel charge of
+  failure 20. The margin at these cases is 100 to 250 mV, so no decision went wrong. Before the
+  calibration was corrected the same bench read 33.2 mV at ss_cold and 41.8 mV at ff_hot with
+  the 1/0.15 drain, and 31.5 mV at ss_cold with the 1/0.3 drain.
+- **Offsets:** the P4 and CMP_MID rows are met and the P1 rows missed, from the 30-sample full
+  run recorded in the README (5.39 and 5.38 mV at P4, 4.47 mV for CMP_MID, 10.1 and 10.8 mV at
+  P1 over the samples whose P1 search closed, 8 of 150 searches unclosed). The 1/0.3 drain had
+  read 8.09 and 8.44 mV at P1 with every search closed. Without mismatch the P1 trips sit at
+  +-38.99 mV (failure 20), and at P1 only one device of each input pair conducts, so the pairs'
+  share of the offset is larger there. The offset bench starts each P1
+  search from a fixed drive near the nominal trip with a 24 mV range, so a trip more than about
+  24 mV from that point leaves the search unclosed.
 - **CPU time:** `comparator_kick` took 131 s of CPU at ss_cold and at ff_hot for the
   calibration and seven conversions. `comparator_offset` took 13.4 runs a sample (12 to 14) in
   the 30-sample run above, 82 to 223 s a sample with 82 to 114 s on the first eight, while the
