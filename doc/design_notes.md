@@ -125,4 +125,4 @@ The power bench reads 1.10 mW at tt (0.85 mW from VDD, 0.25 mW from VREF) agains
 
 - The eight bootstrapped switches, the wire loads of the phase logic and the comparators' latch drain came with this milestone's repairs. VREF draws about as before (the VCM divider takes 0.07 mW of it).
 - Not yet fixed. The candidates are a smaller comparator tail with a CLKC buffer sized for it, latch-drain delay inverters without the slow crowbar edges, and smaller REF reset switches, which need neither 80 ohm nor a short lead.
-- A smaller comparator tail also lightens CLKC, but tails of 6 um and less moved the P4 offsets of paired mismatch samples by 1 to 29 mV (doc/comparator_notes.md, failure 20), so it waits for a 30-sample offset run.
+- A smaller comparator tail also lightens CLKC, but tails of 6 um and less moved the P4 offsets of two paired mismatch samples by up to 3.2 mV (6 um) and 28.8 mV (1 um) (doc/comparator_notes.md, failure 20), so it waits for a 30-sample offset run.
