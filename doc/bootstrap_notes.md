@@ -59,7 +59,7 @@ The old deck's hold droop read 0 mV at tt. The figure was real: at 27 C the swit
 
 ## Results
 
-All figures are from the schematic, run with `signoff sim signoff/sar7.toml bootstrap_switch --corner CORNER` on the final cell.
+All figures are from the schematic, run with `signoff sim signoff/sar7.toml bootstrap_switch --corner CORNER` on the present cell. We reran the three corners with `--samples 0`, and the figures below are from those runs. They match the earlier ones except the hold droop, which moved by up to 0.02 mV, and the stress, which this table gave before the isolation use had its short lead.
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
@@ -67,10 +67,10 @@ All figures are from the schematic, run with `signoff sim signoff/sar7.toml boot
 | Pedestal at 0.1 / 0.6 / 1.1 V (mV) | -5.99 / -5.96 / -5.54 | -4.31 / -4.29 / -4.22 | -7.89 / -7.66 / -7.06 | |
 | Pedestal spread (mV) | 0.44 | 0.09 | 0.83 | |
 | Settling error after full-scale steps, down / up (mV) | -0.019 / -0.012 | -0.017 / -0.005 | -0.012 / -0.002 | |
-| Hold droop, held low / held high (mV) | 0.000 / -0.001 | 0.000 / -0.022 | -0.025 / -0.441 | 0.9 |
+| Hold droop, held low / held high (mV) | 0.000 / -0.001 | 0.000 / 0.000 | -0.033 / -0.447 | 0.9 |
 | Turn-off at 0.1 / 0.6 / 1.1 V (ps) | 189 / 175 / 166 | 277 / 260 / 246 | 150 / 134 / 123 | about 250 at ss_cold |
 | Lead, SMP to boost (ps) | 1215 | 1786 | 1018 | |
-| Largest stress, any device (share of VDD) | 1.070 | 1.085 | 1.087 | 1.0 |
+| Largest stress, any device (share of VDD) | 1.133 | 1.113 | 1.128 | 1.0 |
 | Largest stress, xms (share of VDD) | 0.975 | 0.979 | 0.967 | |
 | Largest drain-source of xmdis (share of VDD) | 0.897 | 0.913 | 0.786 | |
 | Supply power, three cells (uW) | 63 | 48 | 104 | |
@@ -79,18 +79,70 @@ The held-high droop at ff_hot is the off current of the sampling switch towards 
 
 ## Voltage stress
 
-The two overstresses found in the design review are gone at every corner. The switch gate against either end of xms stays below 0.98 VDD, and xmdis holds at most 0.91 VDD. The row is still missed, at 1.07 to 1.09 VDD, by short transients elsewhere in the cell:
+The two overstresses found in the design review are gone at every corner. The switch gate against either end of xms stays below 0.98 VDD, and xmdis holds at most 0.91 VDD. The row is missed by kicks of logic nodes and of the bottom plate that last 10 to 30 ps. The worst pairs on the present cell, from this bench on the schematic:
 
 | Worst pair | tt | ss_cold | ff_hot | Cause |
 |---|---|---|---|---|
-| xcin drain-source (ckdis above VDD) | 1.070 | 1.085 | 1.061 | ckdis is kicked above VDD through the Miller capacitance of its own inverter |
-| xmbot gate-drain (bottom plate below ground) | 1.055 | 1.054 | 1.087 | the bottom plate dips below ground at turn-off, while xmdis drains g through xmtop and before xmdrain is fully on |
-| xi1 and xi2 (ckb and ck past the rails) | 1.042 | 1.079 | 1.034 | Miller kick of the CLK edge from the inv_4 through the input inverters |
-| xmtop gate-drain | 1.054 | 1.065 | 1.035 | a falls to the grounded bottom plate at the start of the lead before g has risen |
+| xminp gate-source, xmbot gate-drain (bottom plate below ground at ISO turn-on) | 1.133 | 1.113 | 1.128 | the short lead of the isolation use lets d1, and with it xmlead, fall while g still charges from the capacitor, so the charge current of g pulls the bottom plate down through the narrow xmbot alone (-0.24 V at tt, 0.2 ns after ISO rose) |
+| xcin drain-source (ckdis above VDD) | 1.070 | 1.085 | 1.061 | the fast rise of dis kicks ckdis through the Miller capacitance of xcin |
+| bottom plate below ground at ISO turn-off | 1.070 | 1.058 | 1.110 | ckdis falls while the bottom plate is still coming down, and xmdis drains bt through xmtop into the 2 um xmdrain |
+| xi1n or xi1p gate-source (the CLK pin itself) | 1.030 | 1.049 | 1.020 | the inv_4 that drives CLK overshoots the rails |
 
-At every corner the worst of each pair is in the isolation instance of the bench.
+At every corner the worst pairs are in the isolation instance of the bench.
 
-These are overshoots of logic nodes and of the bottom plate, 60 to 170 mV for a few tens of ps. A CMOS gate whose input edge is faster than its output kicks the output past the rail, so the strict figure needs edge control on every internal node of the cell.
+### What bounds the fixes
+
+The boost of the REF isolation switches draws charge from the REF-DAC top plates while the 32-step moves, and the REF-DAC's offset capacitor is trimmed to that charge and to its timing (doc/design_notes.md, REF thresholds low at P3 and P4). In the milestone 2 sign-off run ref_ratio_p4 reads 2.1 % at tt, 2.4 % at ss_cold and -1.4 % at ff_hot against its ±3 %, so a change of this cell may move it by only about -1.6 to +0.6 %. We found four things in the cell that move it by more:
+
+- the width of xms, through the channel charge that the boost takes in proportion to VOUT;
+- the time of ckdel, which closes the boost switch in the isolation lead;
+- the time at which xmlead and xmbot let the bottom plate go in the isolation lead;
+- the off current of the bottom-plate holds at 125 C, drawn from the REF top plates, and the speed of the turn-off, through the REF reset copies.
+
+The fix of the main cause, letting xmlead go only once g has charged, is the third of these. It moved ref_ratio_p4 at ss_cold from 2.4 to 3.5 % on its own (attempt 21 below).
+
+### Attempts
+
+Each attempt names the cell it starts from. Figures are the stress figure of this bench on the schematic, as a share of VDD, and ref_ratio_p4 from `dac_ratio` at ff_hot where it was run. Attempts 2 to 13 carry the 22 um switch of attempt 1.
+
+| # | Change | tt | ss_cold | ff_hot | P4 at ff_hot | Result | Carried on |
+|---|---|---|---|---|---|---|---|
+| 1 | xms 22 um (was 14), for the isolation row | | | | -5.2 % | 1.162 and 74.4 ohm at ss_1v62_125_rc_low; P4 -2.3 % at tt and -1.4 % at ss_cold | yes |
+| 2 | 1 and xmlead on d3 (was d1), xd3 1/2 um, xd1c 1 x 3.2 um | 1.071 | | | | bottom plate -0.084 V at ISO turn-on | yes |
+| 3 | 2 and xmkick 0.42/0.3 um, to slow the charge of g | 1.100 | | | | g now charged after the holds had let go | no |
+| 4 | 2 and xmlead 8 um, xcip 6 um | 1.058 | | 1.087 | | bottom plate -0.169 V at ISO turn-off, while xmdis drained bt through xmtop | yes |
+| 5 | 4 and dis pass gate 1.5/2 um (was 3/4) | | | 1.076 | | ckdis kick from 1.052 to 1.044 | yes |
+| 6 | 5 and xmdrain 4 um (was 2) | 1.059 | 1.090 | 1.056 | | ckb -0.146 V on the falling ISO at ss_cold; handover 240.8 ps and dc_codes32 chunk 3 1 LSB at ss_cold | yes |
+| 7 | 6 and xmbot 2 um | 1.086 | 1.111 | 1.053 | | g left 1.11 VDD above the falling bottom plate (xmfol gate-source) | no |
+| 8 | 6 and xcab, 2 x 1 um from a to the bottom plate | | 1.090 | | | kick on a gone, ckb unchanged | yes |
+| 9 | 8 and xmlead 16 um | | 1.090 | | | no gain, 0.8 ohm more at 1.1 V | no |
+| 10 | 8 and 1 x 1 um MOS loads on ckb (nfet and pfet), bstb and ckdis | 1.067 | 1.068 | 1.055 | | bottom plate -0.085 V at ISO turn-on at tt, since a now falls later | yes |
+| 11 | 10 and xi1p 4 um | | 1.068 | | | pedestal spread 2.1 mV, turn-off 426 ps at ss_cold | no |
+| 12 | 10 and xd3n 0.42 um, so that xmlead lets go later | 1.045 | 1.057 | 1.055 | | ckdel 180 ps late in the isolation lead and P4 -13.8 % at tt; handover 203, 134 and 131 ps at ss_cold, tt and ff_hot; cm_check 7.4 mV at tt; dc_codes32 chunk 3 1 LSB at ss_cold | no |
+| 13 | 12 and xmdrain 8 um | | 1.057 | 1.047 | | turn-off 442 ps and pedestal spread 2.5 mV at ss_cold | no |
+| 14 | 10 with xms 14 um, without the bstb load, xmlead on an inverter of its own (hold, 0.42/1 um) and xd2p 2 um so that ckdel keeps its time | 1.060 | | | -3.8 % | xmlead still 8 um | yes |
+| 15 | 14 with xms 22 um and ckdel 40 ps earlier (xd4p 2 um, xd5n 1 um) | 1.064 | | | -9.3 % | an earlier boost does not make up for the wider switch | no |
+| 16 | 14 without the turn-off changes of 5, 6 and 10 | | | | -4.7 % | | yes |
+| 17 | 16 and xmlead 4 um | 1.103 | 1.097 | | -1.7 % | P4 +3.08 % at tt and +3.53 % at ss_cold | yes |
+| 18 | 17 and the turn-off changes of 5 and 10, xmdrain 2 um | 1.080 | 1.106 | 1.101 | -0.3 % | turn-off 338 ps at ss_cold, against 288 | yes |
+| 19 | 18 and the bstb load | 1.075 | 1.088 | 1.092 | -1.6 % | P4 +3.35 % at ss_cold and +2.31 % at tt; handover 242.5 ps at ss_cold | no |
+| 20 | 17 and the bstb load | 1.085 | 1.084 | 1.123 | -3.5 % | P4 +2.30 % at ss_cold | no |
+| 21 | the present cell with xmlead on hold, xd2p 2 um and xd1c 1 x 3.2 um, nothing else | | | | -0.8 % | P4 +3.51 % at ss_cold | no |
+
+No attempt kept ref_ratio_p4 within ±3 % at all three corners with a stress figure below that of the present cell, so the cell is unchanged. The CLK pin alone sets a floor of 1.020 to 1.049 VDD on xi1, whose gates sit on it, and no change inside the cell removes that either. Closing the row needs more than this cell: its turn-on fixed as in attempts 17 to 19 together with a retrim of the REF-DAC offset capacitor, the remaining kicks of ckdis, ckb and the bottom plate at turn-off removed without a slower turn-off, and CLK drivers whose outputs stay within the rails (in the converter, the phase logic's SMP and ISO buffers).
+
+## Isolation switch at the hot crossings
+
+At 1.62 V and 125 C the boosted drive is lowest while the mobility is down, and the switch reads 94.2 ohm at ff_1v62_125 (our run) and 114.3 ohm at ss_1v62_125_rc_low against the 80 ohm of the isolation row.
+
+A 22 um switch (attempt 1) reads 74.4 ohm at ss_1v62_125_rc_low. With the changes of attempt 12 it reads 76.2 ohm there, 61.3 ohm at ff_1v62_125, 48.7 ohm at ss_1v62_m40, 21.7 ohm at ff_1v98_m40_rc_high and 42.9 to 49.5 ohm at the sign-off corners. A boot capacitor of 19 x 19 um in place of 15 x 15 um gained only another 4 ohm (70.4 ohm), because the boost already reaches about 0.93 VDD at those crossings. A longer channel only adds resistance, and a low-threshold switch would raise the off current that sets the hold droop at 125 C. The 22 um switch costs:
+
+- Charge injection grows with the channel charge, about 1.6 times, since their product is set by the channel length and the mobility. The sampling pedestal at 0.6 V went from -5.96 to -9.00 mV at tt and from -7.66 to -11.80 mV at ff_hot (attempt 12), the same on both sides and on the REF reset copies.
+- The isolation switch takes a larger channel charge from its top plate as it boosts, in proportion to VOUT. On the REF side the width alone moved ref_ratio_p4 to -2.3 % at tt, -1.4 % at ss_cold and -5.2 % at ff_hot (from 2.1, 2.4 and -1.4 %), which breaks that row at ff_hot. An earlier boost made it worse (attempt 15).
+- The device grows from 14 to 22 um of width, 1.2 um2 more gate. The boot capacitor, 225 um2 of MIM and most of the cell's area, is unchanged.
+- The boost ratio falls with the larger gate, so xms saw at most 0.948 VDD at tt (attempt 12), against 0.975.
+
+The isolation row at the hot crossings therefore also waits for a retrim of the REF-DAC offset capacitor, made together with the wider switch.
 
 ## Problems met
 
@@ -110,11 +162,18 @@ These are overshoots of logic nodes and of the bottom plate, 60 to 170 mV for a 
 - When xmdis drained g while xmtop was still on, the boot capacitor pulled the bottom plate to -0.27 V at ff_hot, and the nfet of its switch then drew charge back from VOUT. xmdrain, on the same signal as ckdis, now holds it. A 4 um xmdrain held it better but made turn-off 20 ps slower at ss_cold.
 - Cutting xmtop early at turn-off (a driven from CLK, a weak xmfol) left g behind while the bottom plate fell, and put 1.28 VDD from g to the bottom plate at ss_cold. xmtop now stays on until g is down.
 - signoff sim runs one bench in one build folder at a time. A second run started alongside needs its own `--out`.
+- Slowing the fall of a with a weak xmkick, to spread the charge current of g over the lead, moved that charge past the release of the holds and raised the stress figure to 1.100 at tt (attempt 3).
+- A 2 um xmbot let the bottom plate fall faster than g could follow through xmtop at turn-off, and put 1.11 VDD from g to the bottom plate at ss_cold (attempt 7).
+- Moving xmlead onto d3 with a weak pull-down delayed ckdel, and with it the boost of the isolation switches, by 180 ps at tt. The REF isolation switches then took their boost charge later in the 32-step, and ref_ratio_p4 read -13.8 % at tt (attempt 12, dac_ratio at tt).
+- An 8 um xmlead leaked enough at 125 C from the REF top plates to move ref_ratio_p4 at ff_hot from -1.7 to -4.7 % (attempts 16 and 17, dac_ratio at ff_hot).
+- A smaller dis pass gate, a 6 um xcip and a load on ckdis took the ckdis kick from 1.085 to 1.051 VDD at ss_cold, but made the turn-off there 338 ps against 288, and moved ref_ratio_p4 at ss_cold to 3.35 % with the turn-on changes (attempt 19) and to 3.51 % on their own on the present cell (dac_ratio at ss_cold).
+- A 1 x 1 um load on bstb, against its kick above VDD, lets xmbot go later in the isolation lead. It moved ref_ratio_p4 at ff_hot from -0.3 to -1.6 % (attempts 18 and 19) and from -1.7 to -3.5 % (attempts 17 and 20).
+- MOS loads against a kick add their full capacitance only where they are inverted, so a node kicked above VDD needs an nfet load and a node kicked below ground a pfet load.
 
 ## Open items
 
-- switch_stress is missed at 1.07 to 1.09 VDD by the transients above. Next we would slow the internal edges where timing allows (ck, ckdis, the input inverters), hold the bottom plate with a wider xmdrain once turn-off has margin, and give the lead a gentler start on a.
-- Turn-off at ss_cold is 277 ps at VIN = 0.1 V against about 250. The discharge waits for the pass gate that makes dis. A ckdis driven from bstb and ckb without the pass gate, or a wider ckdis pull-down, should recover part of it. Neither was tried.
+- switch_stress is missed at 1.133 (tt), 1.113 (ss_cold) and 1.128 (ff_hot). The fix of its main cause moves ref_ratio_p4 out of its ±3 % (attempts 17 to 21), so it waits for a retrim of the REF-DAC offset capacitor made together with it. The CLK pin from the inv_4 alone accounts for 1.020 to 1.049.
+- isolation_switch_resistance is missed at the two hot 1.62 V crossings (94.2 and 114.3 ohm). A 22 um switch meets it (61.3 and 76.2 ohm) but needs the same retrim.
+- Turn-off at ss_cold is 277 ps at VIN = 0.1 V against about 250. The discharge waits for the pass gate that makes dis, and any change to the turn-off of the REF reset copies moves the REF thresholds too (attempts 18 and 19).
 - The REF-DAC reset use (VIN = VCM, VOUT = a 3 pF REF top plate that starts up to 0.5 V above VCM) is not in the bench. There the lead drives with only VDD - VCM, and at ss_cold it may not bring VOUT within 0.1 V of VCM before the boost.
-- The held-high droop at ff_hot (0.44 mV) is half the row's limit.
-
+- The held-high droop at ff_hot (0.45 mV) is half the row's limit.
