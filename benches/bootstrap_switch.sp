@@ -57,13 +57,13 @@ xrst vcm bus smp vdd 0 bootstrap_switch
 .save v(vdd) v(vin) v(in_src) v(top) v(bus) v(vcm) v(smp) v(iso) i(vprobe) i(vsup)
 .save v(xsmp.ckb) v(xsmp.ck) v(xsmp.d1) v(xsmp.nd1) v(xsmp.ckearly) v(xsmp.d3) v(xsmp.ckdel) v(xsmp.ckdelb) v(xsmp.bst) v(xsmp.bstb)
 .save v(xsmp.tgp) v(xsmp.tgn) v(xsmp.ckdis) v(xsmp.dis) v(xsmp.g)
-.save v(xsmp.bt) v(xsmp.bb) v(xsmp.a)
+.save v(xsmp.bt) v(xsmp.bb) v(xsmp.a) v(xsmp.hold)
 .save v(xiso.ckb) v(xiso.ck) v(xiso.d1) v(xiso.nd1) v(xiso.ckearly) v(xiso.d3) v(xiso.ckdel) v(xiso.ckdelb) v(xiso.bst) v(xiso.bstb)
 .save v(xiso.tgp) v(xiso.tgn) v(xiso.ckdis) v(xiso.dis) v(xiso.g)
-.save v(xiso.bt) v(xiso.bb) v(xiso.a)
+.save v(xiso.bt) v(xiso.bb) v(xiso.a) v(xiso.hold)
 .save v(xrst.ckb) v(xrst.ck) v(xrst.d1) v(xrst.nd1) v(xrst.ckearly) v(xrst.d3) v(xrst.ckdel) v(xrst.ckdelb) v(xrst.bst) v(xrst.bstb)
 .save v(xrst.tgp) v(xrst.tgn) v(xrst.ckdis) v(xrst.dis) v(xrst.g)
-.save v(xrst.bt) v(xrst.bb) v(xrst.a)
+.save v(xrst.bt) v(xrst.bb) v(xrst.a) v(xrst.hold)
 
 .control
 set num_threads=1
@@ -146,12 +146,12 @@ print ron_01_ohm ron_06_ohm ron_11_ohm pedestal_01_mv pedestal_06_mv pedestal_11
 wrdata stress.dat v(vdd) v(vin) v(top) v(bus) v(vcm) v(smp) v(iso)
 + v(xsmp.ckb) v(xsmp.ck) v(xsmp.d1) v(xsmp.nd1) v(xsmp.ckearly) v(xsmp.d3) v(xsmp.ckdel) v(xsmp.ckdelb) v(xsmp.bst) v(xsmp.bstb)
 + v(xsmp.tgp) v(xsmp.tgn) v(xsmp.ckdis) v(xsmp.dis) v(xsmp.g)
-+ v(xsmp.bt) v(xsmp.bb) v(xsmp.a)
++ v(xsmp.bt) v(xsmp.bb) v(xsmp.a) v(xsmp.hold)
 + v(xiso.ckb) v(xiso.ck) v(xiso.d1) v(xiso.nd1) v(xiso.ckearly) v(xiso.d3) v(xiso.ckdel) v(xiso.ckdelb) v(xiso.bst) v(xiso.bstb)
 + v(xiso.tgp) v(xiso.tgn) v(xiso.ckdis) v(xiso.dis) v(xiso.g)
-+ v(xiso.bt) v(xiso.bb) v(xiso.a)
++ v(xiso.bt) v(xiso.bb) v(xiso.a) v(xiso.hold)
 + v(xrst.ckb) v(xrst.ck) v(xrst.d1) v(xrst.nd1) v(xrst.ckearly) v(xrst.d3) v(xrst.ckdel) v(xrst.ckdelb) v(xrst.bst) v(xrst.bstb)
 + v(xrst.tgp) v(xrst.tgn) v(xrst.ckdis) v(xrst.dis) v(xrst.g)
-+ v(xrst.bt) v(xrst.bb) v(xrst.a)
++ v(xrst.bt) v(xrst.bb) v(xrst.a) v(xrst.hold)
 .endc
 .end

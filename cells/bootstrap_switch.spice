@@ -8,20 +8,25 @@ xi2p ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xckc VSS ck VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LEAD DELAY
-* d1 falls through a starved pull-down into a 1 x 2 um gate and xmlead, which sets the
+* d1 falls through a starved pull-down into a 1 x 3.2 um gate, which sets the
 * unboosted lead. lead and lead_w size that pull-down: 0.42/1 um gives the 1.2 to 1.8 ns
 * that a full-scale step on the 3 pF top plate needs, 3/0.15 um the 0.2 ns or so that an
 * isolation switch needs to bring its small bus to the top plate.
 * Short input devices keep the CLK edge from kicking d1 past the rails, as long channels did.
 * ckearly releases the bottom plate, ckdel closes its switch to VOUT two gates later.
+* hold, beside d3, drives xmlead. Its weak pull-down lets xmlead go with xmbot, after g has
+* charged, also behind the short lead of the isolation use. The wider xd2p keeps ckdel near
+* its old time, because the REF-DAC offset is trimmed to the boost of the isolation use.
 xd1n d1 ck nd1 VSS sky130_fd_pr__nfet_01v8 w={lead_w} l=0.15 ad={0.29*lead_w} as={0.29*lead_w} pd={2*lead_w+0.58} ps={2*lead_w+0.58}
 xd1s nd1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w={lead_w} l={lead} ad={0.29*lead_w} as={0.29*lead_w} pd={2*lead_w+0.58} ps={2*lead_w+0.58}
 xd1p d1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1c VSS d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1c VSS d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2n ckearly d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2p ckearly d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xd2p ckearly d1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd3n d3 ckearly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd3p d3 ckearly VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xd6n hold ckearly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd6p hold ckearly VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4n ckdel d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd4p ckdel d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
 xd5n ckdelb ckdel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,6 +42,9 @@ xsap bst d3 CLK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xsad bst d3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsin bstb bst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsip bstb bst VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Load on bstb, which the rise of bst kicks past VDD. It also delays the release by xmbot,
+* which moves the REF thresholds, and 0.75 um splits that shift between ss_cold and ff_hot.
+xcbs VSS bstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xtan tgn ckdel CLK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtap tgn ckdelb CLK VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtad tgn ckdelb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,12 +73,13 @@ xcb bt bb sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * n-well on bt, which rises to VOUT + VDD in track
 xmchg bt g VDD bt sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * xmbot alone lets the bottom plate down at turn-off, slowly enough for g to follow through
-* xmtop. xmlead (on d1) holds it through the lead, when g charges from the boot capacitor,
+* xmtop. xmlead (on hold) holds it through the lead, when g charges from the boot capacitor,
 * and xmdrain (on dis) holds it while xmdis drains g. Without them it is pulled below ground
 * and draws charge back from VOUT through the nfet of its switch. Long channels keep their
-* off current, which the held top plate carries in the isolation use, low at 125 C.
+* off current, which the held top plate carries in the isolation use, low at 125 C. They
+* are no wider, because on the REF top plates that current moves the P4 threshold at ff_hot.
 xmbot bb bstb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlead bb d1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmlead bb hold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmdrain bb dis VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRACK, BOOST THE GATE

@@ -13,12 +13,14 @@ One cell, `bootstrap_switch` (cells/bootstrap_switch.spice), serves four places 
 
 The boot capacitor (xcb, a 15 x 15 um cap_mim_m3_1 of 0.45 pF) is charged to VDD in hold, with its top plate bt on xmchg and its bottom plate bb on ground. Turn-on has two steps:
 
-- Lead. CLK pulls node a onto the grounded bottom plate, xmtop connects bt to g, and the switch conducts with g at about 0.95 VDD. The lead lasts about 1.2 ns at tt and 1.8 ns at ss_cold. It is set by a starved inverter (xd1) into a 1 x 2 um gate, which also drives xmlead, the device that holds the bottom plate down while g charges from the capacitor.
-- Boost. ckearly then releases the bottom plate (xmbot, xmlead) and, two gates later, ckdel closes its switch to VOUT (xminn with a low-threshold pfet xminp beside it). The bottom plate rises to VOUT, and g to VOUT + 0.95 VDD.
+- Lead. CLK pulls node a onto the grounded bottom plate, xmtop connects bt to g, and the switch conducts with g at about 0.95 VDD. The lead lasts about 1.2 ns at tt and 1.8 ns at ss_cold. It is set by a starved inverter (xd1) into a 1 x 3.2 um gate.
+- Boost. ckearly then releases the bottom plate (xmbot through bst and bstb, xmlead through its own inverter hold) and, two gates later, ckdel closes its switch to VOUT (xminn with a low-threshold pfet xminp beside it). The bottom plate rises to VOUT, and g to VOUT + 0.95 VDD.
 
 We refer the boost to VOUT, not to VIN, because of the state VOUT starts from. When VOUT starts below VIN, a gate at VOUT + VDD never puts more than VDD from gate to either end, however far VOUT has to move. When VOUT starts above VIN, the lead moves it down to VIN first, since the source is then the low VIN side and the unboosted gate drives hard. The plan's fix, a lead before a VIN-referred boost, fails the first case at the top of the range, where an unboosted gate cannot pull VOUT up to VIN.
 
 Turn-off also has an order. bst and tgn are CLK itself, passed by transmission gates once the boost is on, so the bottom plate leaves VOUT on the CLK edge. bstb then lets the bottom plate down through the narrow xmbot while xmtop is still on, so g comes down with it through the capacitor. Only then does ckdis, the source of the discharge device xmdis, fall, and xmdrain holds the bottom plate while xmdis drains g. The drain-source voltage of xmdis therefore never exceeds the boosted drive of about 0.95 VDD.
+
+In the lead, g charges from the capacitor, and that current reaches the bottom plate through its holds. xmlead, which holds it, must therefore stay on until g has charged. Its inverter (hold) has a weak pull-down, so that it lets go together with xmbot also behind the short lead of the isolation use, and a wider xd2p keeps ckdel near its old time. bstb carries a 0.75 x 1 um MOS load against the kick of the rising bst. These three sizes and the widths of the holds are bound by the REF thresholds (see Voltage stress).
 
 Devices whose off current reaches the bottom plate in track are chosen for low leakage. In the isolation use VOUT is the held top plate, and xmoff alone (a regular 2 um pfet from VDD to a) raised it by 2.6 mV in 25 ns at ff_hot. It is now a pfet_01v8_hvt. xmlead and xmdrain have 0.3 um channels for the same reason.
 
@@ -59,27 +61,42 @@ The old deck's hold droop read 0 mV at tt. The figure was real: at 27 C the swit
 
 ## Results
 
-All figures are from the schematic, run with `signoff sim signoff/sar7.toml bootstrap_switch --corner CORNER` on the present cell. We reran the three corners with `--samples 0`, and the figures below are from those runs. They match the earlier ones except the hold droop, which moved by up to 0.02 mV, and the stress, which this table gave before the isolation use had its short lead.
+All figures are from the schematic, run with `signoff sim signoff/sar7.toml bootstrap_switch --corner CORNER --samples 0` on the final cell.
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
-| On-resistance at 0.1 / 0.6 / 1.1 V (ohm) | 58.5 / 62.7 / 66.6 | 58.3 / 64.5 / 72.2 | 70.4 / 74.2 / 77.0 | 80 (isolation), 400 (sampling) |
-| Pedestal at 0.1 / 0.6 / 1.1 V (mV) | -5.99 / -5.96 / -5.54 | -4.31 / -4.29 / -4.22 | -7.89 / -7.66 / -7.06 | |
-| Pedestal spread (mV) | 0.44 | 0.09 | 0.83 | |
+| On-resistance at 0.1 / 0.6 / 1.1 V (ohm) | 58.5 / 62.7 / 66.6 | 58.3 / 64.5 / 72.1 | 70.4 / 74.2 / 77.0 | 80 (isolation), 400 (sampling) |
+| Pedestal at 0.1 / 0.6 / 1.1 V (mV) | -5.99 / -5.97 / -5.55 | -4.31 / -4.31 / -4.23 | -7.89 / -7.67 / -6.97 | |
+| Pedestal spread (mV) | 0.45 | 0.08 | 0.92 | |
 | Settling error after full-scale steps, down / up (mV) | -0.019 / -0.012 | -0.017 / -0.005 | -0.012 / -0.002 | |
-| Hold droop, held low / held high (mV) | 0.000 / -0.001 | 0.000 / 0.000 | -0.033 / -0.447 | 0.9 |
-| Turn-off at 0.1 / 0.6 / 1.1 V (ps) | 189 / 175 / 166 | 277 / 260 / 246 | 150 / 134 / 123 | about 250 at ss_cold |
-| Lead, SMP to boost (ps) | 1215 | 1786 | 1018 | |
-| Largest stress, any device (share of VDD) | 1.133 | 1.113 | 1.128 | 1.0 |
-| Largest stress, xms (share of VDD) | 0.975 | 0.979 | 0.967 | |
-| Largest drain-source of xmdis (share of VDD) | 0.897 | 0.913 | 0.786 | |
-| Supply power, three cells (uW) | 63 | 48 | 104 | |
+| Hold droop, held low / held high (mV) | 0.000 / -0.001 | 0.000 / 0.000 | -0.031 / -0.445 | 0.9 |
+| Turn-off at 0.1 / 0.6 / 1.1 V (ps) | 195 / 182 / 173 | 283 / 266 / 254 | 157 / 142 / 132 | about 250 at ss_cold |
+| Lead, SMP to boost (ps) | 1165 | 1750 | 940 | |
+| Largest stress, any device (share of VDD) | 1.070 | 1.084 | 1.105 | 1.0 |
+| Largest stress, xms (share of VDD) | 0.979 | 0.980 | 0.974 | |
+| Largest drain-source of xmdis (share of VDD) | 0.951 | 0.974 | 0.831 | |
+| Supply power, three cells (uW) | 69 | 53 | 113 | |
 
-The held-high droop at ff_hot is the off current of the sampling switch towards the 0 V input and of the nfets that hold the bottom plates of xiso and xrst. The switch-alone near-Nyquist bench (sampler_nyquist) gave a largest residual of 0.51 mV at tt on this cell, a fitted delay of -212 ps and a gain of 0.9997. That bench was then removed, because the whole-sampler bench (`make sampling`) covers the same error with the converter's own neighbours.
+The held-high droop at ff_hot is the off current of the sampling switch towards the 0 V input and of the nfets that hold the bottom plates of xiso and xrst. The switch-alone near-Nyquist bench (sampler_nyquist) gave a largest residual of 0.51 mV at tt on the cell of milestone 2, a fitted delay of -212 ps and a gain of 0.9997. That bench was then removed, because the whole-sampler bench (`make sampling`) covers the same error with the converter's own neighbours.
+
+## Effect on the converter
+
+Runs of `signoff sim signoff/sar7.toml BENCH --corner CORNER --samples 0` on the final cell, with the SIG-DAC array extracted and every other block schematic. The figures before are those of the milestone 2 sign-off run, except the tt ratios, which we reran.
+
+| Row | Limit | tt | ss_cold | ff_hot | Before: tt, ss_cold, ff_hot |
+|---|---|---|---|---|---|
+| handover_gap (ps) | 100 min | 212.5 | 321.7 | 193.6 | 223, 331, 194 |
+| sampled_gain (%) | ±0.8 | 0.42 | -0.56 | 0.45 | 0.49, -0.57, 0.51 |
+| ref_ratio_p1 / p2 / p3 (%) | ±10, ±3, ±3 | -1.29 / 0.04 / 1.69 | 0.78 / 0.66 / 1.14 | -1.72 / -0.06 / -0.01 | -1.25 / 0.10 / 1.86 at tt |
+| ref_ratio_p4 (%) | ±3 | 1.43 | 2.14 | -2.44 | 2.10, 2.4, -1.4 |
+| common_mode (mV) | 3 | 8.43 | | | 8.2 at tt |
+| codes_corners, dc_codes32 chunk 3 (LSB) | 1.5 | | 1 | | 1 at ss_cold |
+
+The planted fault (tests/faults/boot_pfet_on_wrong_phase.patch, applied to a copy) still fails isolation_switch_resistance, with 99.3 ohm at tt. Nothing else was rerun: comparator_kick, comparator_offset, the other dc_codes chunks and corners, metastable, forced_nce and power.
 
 ## Voltage stress
 
-The two overstresses found in the design review are gone at every corner. The switch gate against either end of xms stays below 0.98 VDD, and xmdis holds at most 0.91 VDD. The row is missed by kicks of logic nodes and of the bottom plate that last 10 to 30 ps. The worst pairs on the present cell, from this bench on the schematic:
+The two overstresses found in the design review are gone at every corner. The switch gate against either end of xms stays below 0.99 VDD, and xmdis holds at most 0.98 VDD. The row is missed by kicks of logic nodes and of the bottom plate that last 10 to 30 ps. The worst pairs of the milestone 2 cell, from this bench on the schematic:
 
 | Worst pair | tt | ss_cold | ff_hot | Cause |
 |---|---|---|---|---|
@@ -99,7 +116,7 @@ The boost of the REF isolation switches draws charge from the REF-DAC top plates
 - the time at which xmlead and xmbot let the bottom plate go in the isolation lead;
 - the off current of the bottom-plate holds at 125 C, drawn from the REF top plates, and the speed of the turn-off, through the REF reset copies.
 
-The fix of the main cause, letting xmlead go only once g has charged, is the third of these. It moved ref_ratio_p4 at ss_cold from 2.4 to 3.5 % on its own (attempt 21 below).
+The fix of the main cause, letting xmlead go only once g has charged, is the third of these. It moved ref_ratio_p4 at ss_cold from 2.4 to 3.5 % on its own (attempt 21 below). A load on bstb, which lets xmbot go later, moves it the other way at both corners, and 0.75 um of it brings ref_ratio_p4 to 2.14 % at ss_cold and -2.44 % at ff_hot (attempt 23).
 
 ### Attempts
 
@@ -127,13 +144,25 @@ Each attempt names the cell it starts from. Figures are the stress figure of thi
 | 18 | 17 and the turn-off changes of 5 and 10, xmdrain 2 um | 1.080 | 1.106 | 1.101 | -0.3 % | turn-off 338 ps at ss_cold, against 288 | yes |
 | 19 | 18 and the bstb load | 1.075 | 1.088 | 1.092 | -1.6 % | P4 +3.35 % at ss_cold and +2.31 % at tt; handover 242.5 ps at ss_cold | no |
 | 20 | 17 and the bstb load | 1.085 | 1.084 | 1.123 | -3.5 % | P4 +2.30 % at ss_cold | no |
-| 21 | the present cell with xmlead on hold, xd2p 2 um and xd1c 1 x 3.2 um, nothing else | | | | -0.8 % | P4 +3.51 % at ss_cold | no |
+| 21 | the milestone 2 cell with xmlead on hold, xd2p 2 um and xd1c 1 x 3.2 um, nothing else | | | | -0.8 % | P4 +3.51 % at ss_cold | yes |
+| 22 | 21 and a 1 x 1 um load on bstb | 1.068 | | | -2.9 % | P4 +1.93 % at ss_cold | no, too close at ff_hot |
+| 23 | 21 and a 0.75 x 1 um load on bstb | 1.070 | 1.084 | 1.105 | -2.4 % | P4 +2.14 % at ss_cold and +1.43 % at tt | final cell |
 
-No attempt kept ref_ratio_p4 within ±3 % at all three corners with a stress figure below that of the present cell, so the cell is unchanged. The CLK pin alone sets a floor of 1.020 to 1.049 VDD on xi1, whose gates sit on it, and no change inside the cell removes that either. Closing the row needs more than this cell: its turn-on fixed as in attempts 17 to 19 together with a retrim of the REF-DAC offset capacitor, the remaining kicks of ckdis, ckb and the bottom plate at turn-off removed without a slower turn-off, and CLK drivers whose outputs stay within the rails (in the converter, the phase logic's SMP and ISO buffers).
+Attempt 23 is the final cell. It removes the main cause at every corner, and keeps ref_ratio_p4 within ±3 % with at least 0.56 % of margin, close to the 0.6 % that the milestone 2 cell had at ss_cold, although ff_hot gave up 1 % of its margin. The pairs that remain:
+
+| Worst pair | tt | ss_cold | ff_hot | Cause |
+|---|---|---|---|---|
+| bottom plate below ground at ISO turn-off (xmbot gate-drain) | 1.070 | 1.060 | 1.105 | ckdis falls while the bottom plate is still coming down, and xmdis drains bt through xmtop into the 2 um xmdrain |
+| xcin drain-source (ckdis above VDD) | 1.061 | 1.084 | 1.056 | the fast rise of dis kicks ckdis through the Miller capacitance of xcin |
+| ckb, d3 and tgn past the rails, a above VDD | 1.050 | 1.079 | 1.056 | the CLK, ck and ckearly edges through the Miller capacitance of small inverters and pass gates |
+| bottom plate below ground at ISO turn-on (xmlead gate-drain) | 1.052 | 1.049 | 1.053 | what is left of the main cause |
+| xi1n or xi1p gate-source (the CLK pin itself) | 1.030 | 1.049 | 1.020 | the inv_4 that drives CLK overshoots the rails |
+
+The CLK pin alone sets a floor of 1.020 to 1.049 VDD on xi1, whose gates sit on it, and no change inside the cell removes that. Closing the row needs more than this cell: the turn-off kicks removed without a slower turn-off, which the REF reset copies do not allow as they stand (attempts 18 and 19), a retrim of the REF-DAC offset capacitor for any further change of the turn-on, and CLK drivers whose outputs stay within the rails (in the converter, the phase logic's SMP and ISO buffers).
 
 ## Isolation switch at the hot crossings
 
-At 1.62 V and 125 C the boosted drive is lowest while the mobility is down, and the switch reads 94.2 ohm at ff_1v62_125 (our run) and 114.3 ohm at ss_1v62_125_rc_low against the 80 ohm of the isolation row.
+At 1.62 V and 125 C the boosted drive is lowest while the mobility is down, and the 14 um switch reads 94.2 ohm at ff_1v62_125 and 114.3 ohm at ss_1v62_125_rc_low (our runs on the milestone 2 cell, whose switch and boost the final cell keeps) against the 80 ohm of the isolation row.
 
 A 22 um switch (attempt 1) reads 74.4 ohm at ss_1v62_125_rc_low. With the changes of attempt 12 it reads 76.2 ohm there, 61.3 ohm at ff_1v62_125, 48.7 ohm at ss_1v62_m40, 21.7 ohm at ff_1v98_m40_rc_high and 42.9 to 49.5 ohm at the sign-off corners. A boot capacitor of 19 x 19 um in place of 15 x 15 um gained only another 4 ohm (70.4 ohm), because the boost already reaches about 0.93 VDD at those crossings. A longer channel only adds resistance, and a low-threshold switch would raise the off current that sets the hold droop at 125 C. The 22 um switch costs:
 
@@ -166,14 +195,16 @@ The isolation row at the hot crossings therefore also waits for a retrim of the 
 - A 2 um xmbot let the bottom plate fall faster than g could follow through xmtop at turn-off, and put 1.11 VDD from g to the bottom plate at ss_cold (attempt 7).
 - Moving xmlead onto d3 with a weak pull-down delayed ckdel, and with it the boost of the isolation switches, by 180 ps at tt. The REF isolation switches then took their boost charge later in the 32-step, and ref_ratio_p4 read -13.8 % at tt (attempt 12, dac_ratio at tt).
 - An 8 um xmlead leaked enough at 125 C from the REF top plates to move ref_ratio_p4 at ff_hot from -1.7 to -4.7 % (attempts 16 and 17, dac_ratio at ff_hot).
-- A smaller dis pass gate, a 6 um xcip and a load on ckdis took the ckdis kick from 1.085 to 1.051 VDD at ss_cold, but made the turn-off there 338 ps against 288, and moved ref_ratio_p4 at ss_cold to 3.35 % with the turn-on changes (attempt 19) and to 3.51 % on their own on the present cell (dac_ratio at ss_cold).
+- A smaller dis pass gate, a 6 um xcip and a load on ckdis took the ckdis kick from 1.085 to 1.051 VDD at ss_cold, but made the turn-off there 338 ps against 288, and moved ref_ratio_p4 at ss_cold to 3.35 % with the turn-on changes (attempt 19) and to 3.51 % on their own on the milestone 2 cell (dac_ratio at ss_cold).
 - A 1 x 1 um load on bstb, against its kick above VDD, lets xmbot go later in the isolation lead. It moved ref_ratio_p4 at ff_hot from -0.3 to -1.6 % (attempts 18 and 19) and from -1.7 to -3.5 % (attempts 17 and 20).
 - MOS loads against a kick add their full capacitance only where they are inverted, so a node kicked above VDD needs an nfet load and a node kicked below ground a pfet load.
 
 ## Open items
 
-- switch_stress is missed at 1.133 (tt), 1.113 (ss_cold) and 1.128 (ff_hot). The fix of its main cause moves ref_ratio_p4 out of its ±3 % (attempts 17 to 21), so it waits for a retrim of the REF-DAC offset capacitor made together with it. The CLK pin from the inv_4 alone accounts for 1.020 to 1.049.
-- isolation_switch_resistance is missed at the two hot 1.62 V crossings (94.2 and 114.3 ohm). A 22 um switch meets it (61.3 and 76.2 ohm) but needs the same retrim.
-- Turn-off at ss_cold is 277 ps at VIN = 0.1 V against about 250. The discharge waits for the pass gate that makes dis, and any change to the turn-off of the REF reset copies moves the REF thresholds too (attempts 18 and 19).
+- switch_stress is missed at 1.070 (tt), 1.084 (ss_cold) and 1.105 (ff_hot), down from 1.133, 1.113 and 1.128. What is left and what it needs is listed under Voltage stress.
+- isolation_switch_resistance is missed at the two hot 1.62 V crossings (94.2 and 114.3 ohm). A 22 um switch meets it (61.3 and 76.2 ohm) but needs a retrim of the REF-DAC offset capacitor made together with it.
+- ref_ratio_p4 now reads -2.44 % at ff_hot, 0.56 % from its limit, against -1.4 % before.
+- Turn-off at ss_cold is 283 ps at VIN = 0.1 V against about 250. The discharge waits for the pass gate that makes dis, and any change to the turn-off of the REF reset copies moves the REF thresholds too (attempts 18 and 19).
 - The REF-DAC reset use (VIN = VCM, VOUT = a 3 pF REF top plate that starts up to 0.5 V above VCM) is not in the bench. There the lead drives with only VDD - VCM, and at ss_cold it may not bring VOUT within 0.1 V of VCM before the boost.
 - The held-high droop at ff_hot (0.45 mV) is half the row's limit.
+- The whole-sampler bench (`make sampling`) and the crossings have not been run on the final cell.

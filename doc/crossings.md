@@ -38,6 +38,6 @@ Runs of `make crossings` in this milestone, on the final circuit. A crossing sti
 
 - The bootstrapped switch reads 94 ohm at ff_1v62_125 and 114 ohm at ss_1v62_125_rc_low, over the 80 ohm of the isolation row, because at 125 C and 1.62 V the boosted gate drive is lowest while the mobility is down. The sampling use keeps far inside its 400 ohm. A 22 um switch reads 61.3 and 76.2 ohm there, but its larger channel charge moves ref_ratio_p4 at ff_hot to -5.2 %, and a larger boot capacitor gains only 4 ohm (doc/bootstrap_notes.md). The row stays listed in `signoff/pending` until the wider switch lands together with a retrim of the REF-DAC offset capacitor.
 - switch_stress reads 1.13 VDD at the two hot crossings and at ff_1v98_m40_rc_high, as at the sign-off corners.
-- The bootstrap_switch column of ff_1v98_m40_rc_high, and a rerun of the two hot 1.62 V crossings that gave the same figures, come from `signoff sim crossings/sar7_crossings.toml bootstrap_switch --corner CROSSING --samples 0` on the present cell.
+- The bootstrap_switch column of ff_1v98_m40_rc_high, and a rerun of the two hot 1.62 V crossings that gave the same figures, come from `signoff sim crossings/sar7_crossings.toml bootstrap_switch --corner CROSSING --samples 0` on the cell of milestone 2. The later cell with the stress fixes keeps its switch and boost, and was not run at the crossings.
 - The top chunk of the 32-input set converts within 1 LSB at ss_1v62_m40 and at ff_1v62_125, where milestone 1 read inputs near 109 LSB 4 LSB wrong.
 - The rows that miss at the sign-off corners (switch_stress, common_mode, comparator_decision_time at the cold crossing, comparator_net_kick at the hot one) miss here in the same way.
