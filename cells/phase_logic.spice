@@ -42,12 +42,11 @@ xbisob iso_pre ISOB VDD VSS pl_inv x=8
 * DRIVER ENABLE
 * The B2/A3 drivers start from iso_pre, in step with ISO, so that they reach
 * their start levels before the P1 compare at ss_cold. Taken two gates after
-* ISO they were still moving at the compare. The pull-down gates still close
-* 160 ps after the sampling switches open at ff_hot. DRV has its own first
-* stage because DRVB carries the NOR inputs.
-xdrvb iso_pre DRVB VDD VSS pl_inv x=4
-xdrv1 iso_pre drv_n VDD VSS pl_inv x=4
+* ISO they were still moving at the compare. The tap on iso_pre is small
+* because a heavier one delays the REF steps and moves the P4 threshold.
+xdrv1 iso_pre drv_n VDD VSS pl_inv x=2
 xdrv2 drv_n DRV VDD VSS pl_inv x=16
+xdrv3 DRV DRVB VDD VSS pl_inv x=8
 
 * REF-DAC STEPS
 * Each group steps back when its phase ends. A set-only register remembers
