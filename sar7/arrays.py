@@ -35,9 +35,8 @@ REF_UNITS = 148
 # in series (0.102 u) beside the 1-unit group, which takes part in P1 to P4, put it back.
 REF_OFFSET_STACK = 5
 REF_OFFSET_UM = 2.1
-# B2 and A3 must reach their start levels 300 ps before the P1 compare at ss_cold,
-# where a pfet from VREF carries 13 uA/um at 0.3 V across and the nfet 280 uA/um.
-SAMPLED_PULL_UP = 10.0             # um a unit
+# At ss_cold a pfet from VREF carries 13 uA/um at 0.3 V across, the nfet 280 uA/um.
+SAMPLED_PULL_UP = 10.0             # um a unit, so B2/A3 settle before the P1 compare
 SAMPLED_PULL_DOWN = 0.8            # um a unit
 PULL_DOWN_GATE_FANOUT = 4          # NOR size against the driver nfet it drives
 GATE_WIRE_FF = 5.0                 # estimated route from the logic to a driver gate
