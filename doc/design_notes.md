@@ -180,6 +180,8 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 - At ss_cold the halves with more than 0.3 V to move are within 1 % of the VREF of the same instant by -408 ps at mid-scale and -357 ps at the far ends. VREF itself dips 23 mV about 700 ps before the compare as they draw their charge, and is still 7 to 8 mV under its P1 level at -300 ps, so the rising halves meet the 1 % mark against their level at the compare only at -173 ps (mid-scale) and -257 ps (far ends). The 300 ps aim is therefore met at tt and ff_hot and missed at ss_cold by VREF's recovery, which the pending reference decoupling item covers. The U halves that start near VREF at the far ends are pulled down as the opposite halves fall and sit 13 mV under their P1 level at -300 ps. They come within 3 mV of VREF at -215 ps and of their P1 level at -121 ps.
 - The REF steps start 20 ps later at ss_cold with the tap on iso_pre, and they are still the first hold-side control to switch at every corner. The hand-over gap reads 235 ps at tt, 351 at ss_cold and 195 at ff_hot (`handover`, against 331 at ss_cold and 194 at ff_hot before, and 223 at tt in the README's full run).
 - Other rows on these cells (`signoff sim`, schematic with the array extracted): `dac_ratio` at tt reads a sampled gain of +0.59 % and P1 to P4 ratios of -1.23, +0.09, +1.90 and +2.41 % (+0.49, -1.25, +0.10, +1.86 and +2.09 % before), and at ss_cold +0.07 % and +0.89, +0.68, +1.22 and +2.47 % (-0.57 % and 0.8, 0.7, 1.2 and 2.4 % in the README's full run). dc_codes32 chunk 3 reads at most 1 LSB at tt and ss_cold, as before (x = 121.45 reads 122 at both, and the input of ideal code 109 reads 110 at ss_cold). `signoff run signoff/sigdac.toml` passes (doc/layout_notes.md).
+- Costs: `power` at tt reads 1.18 mW (0.92 from VDD, 0.25 from VREF) against 1.10 mW in the last full run. The B2/A3 pull-up gates now hold about 0.6 pF of gate, which VDD charges once a conversion (about 0.06 mW at 30 MS/s). `forced_nce` at ss_cold still reads 0 LSB and no miss.
+- `comparator_kick` at tt reads a net kick of 13.4 mV against 27.0 mV on the base cells (a hand-run copy of the bench), but not because the kick fell. The P1 decision of CMP_HIGH that set the old figure now sits 17.18 V_u beyond its threshold instead of 16.58, outside the bench's 17 V_u window, and its own kick is 25.0 mV against 27.0. The row should not be read as met on this run.
 
 ## Decap fingers shortened
 
