@@ -182,7 +182,7 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 - Other rows on these cells (`signoff sim`, schematic with the array extracted): `dac_ratio` at tt reads a sampled gain of +0.59 % and P1 to P4 ratios of -1.23, +0.09, +1.90 and +2.41 % (+0.49, -1.25, +0.10, +1.86 and +2.09 % before), and at ss_cold +0.07 % and +0.89, +0.68, +1.22 and +2.47 % (-0.57 % and 0.8, 0.7, 1.2 and 2.4 % in the README's full run). dc_codes32 chunk 3 reads at most 1 LSB at tt and ss_cold, as before (x = 121.45 reads 122 at both, and the input of ideal code 109 reads 110 at ss_cold). `signoff run signoff/sigdac.toml` passes (doc/layout_notes.md).
 - Costs: `power` at tt reads 1.18 mW (0.92 from VDD, 0.25 from VREF) against 1.10 mW in the last full run. The B2/A3 pull-up gates now hold about 0.6 pF of gate, which VDD charges once a conversion (about 0.06 mW at 30 MS/s). `forced_nce` at ss_cold still reads 0 LSB and no miss.
 - `comparator_kick` at tt reads a net kick of 13.4 mV against 27.0 mV on the base cells (a hand-run copy of the bench), but not because the kick fell. The P1 decision of CMP_HIGH that set the old figure now sits 17.18 V_u beyond its threshold instead of 16.58, outside the bench's 17 V_u window, and its own kick is 25.0 mV against 27.0. The row should not be read as met on this run.
-- `comparator_kick` at ss_cold reads a net kick of 97.9 mV, against 40.8 mV on the base cells (hand-run copy). The bench calibrates its cases from the residue at the first P1 edge, and its gain there fell from 0.79 to 0.63 (0.84 at tt on both), so the case meant for +16 V_u sits at +8.9 V_u, where the kick is larger. The decision time reads 1.037 ns (1.034 before), and at ff_hot the bench reads 16.1 mV. Why the first-conversion residue at ss_cold moved is not yet traced, and it is open.
+- `comparator_kick` at ss_cold reads a net kick of 97.9 mV, against 40.8 mV on the base cells (hand-run copy). The bench calibrates its cases from the residue at the first P1 edge, and its gain there fell from 0.79 to 0.63 (0.84 at tt on both), so the case meant for +16 V_u sits at +8.9 V_u, where the kick is larger. The decision time reads 1.037 ns (1.034 before), and at ff_hot the bench reads 16.1 mV. A 9.8 ns copy of the calibration run shows the first conversion after the operating point: ISO reaches half supply at 9.01 ns against 8.83 ns on the base cells, after DRV (8.68 ns), so the SIG buses read 387 mV against 470 mV on the top plates at the calibration edge. In the later conversions of cm_check, ISO moves by only 12 ps. Why the first hand-over is slower is not yet traced, and it is open.
 
 ## Decap fingers shortened
 
