@@ -124,7 +124,7 @@ The time step stays at 50 ps. dc_codes32 chunk 3 at tt read the same codes with 
 
 ## SIG and REF common modes apart at the far-end P1 compares (open)
 
-cm_check read 8.2 mV at tt, 9.0 at ss_cold and 8.3 at ff_hot against the 3 mV row (`signoff sim`, schematic, with the 2 um decap fingers, against 8.23, 9.03 and 8.34 before them). With B2 and A3 at their start levels before P1 (see "B2 and A3 still moving at the P1 compare") it reads 7.3 mV at tt and 8.0 at ff_hot, both at the x = 3.6 P1 edge, and 3.6 mV at ss_cold at the P3 edge of x = 124.4. The split below was taken before that change. A copy of the bench that also writes the top plates, VCM, the B2/A3 bottom plates and the currents through each isolation and reset switch splits the worst edge into the difference of the top plates 250 ps before the CLKC crossing, how far each side's top plates moved in the next 230 ps, and the difference of the drops across the isolation switches at the read point (mV):
+cm_check reads 8.2 mV at tt, 9.0 at ss_cold and 8.3 at ff_hot against the 3 mV row (`signoff sim`, schematic, with the 2 um decap fingers, against 8.23, 9.03 and 8.34 before them). With B2 and A3 at their start levels before P1 (see "B2 and A3 still moving at the P1 compare", a change that was not kept) it read 7.3 mV at tt and 8.0 at ff_hot, both at the x = 3.6 P1 edge, and 3.6 mV at ss_cold at the P3 edge of x = 124.4. A copy of the bench that also writes the top plates, VCM, the B2/A3 bottom plates and the currents through each isolation and reset switch splits the worst edge into the difference of the top plates 250 ps before the CLKC crossing, how far each side's top plates moved in the next 230 ps, and the difference of the drops across the isolation switches at the read point (mV):
 
 | Corner, edge | top plates 250 ps before | SIG top moves | REF top moves | drop across the switches | read |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ Four causes add up.
 
 - Kick through the isolation switches. At a far-end residue only one SIG gate conducts when the tails fire. At tt the bus at 1.07 V carries 860 uA of kick at the CLKC crossing against 612 uA on REFP at 0.85 V and 32 to 70 uA on the other two buses, and each switch is 63 ohm, so CMPN sits 55 mV below its top plate and REFP 38 mV below its own. The mean of the two SIG drops is then larger than the mean of the two REF drops (-4.2 mV at the read point at tt, -1.9 at ff_hot, nil at ss_cold, where the kick starts later).
 - Top plates of unequal stiffness. 144 of the about 148 units on a SIG top plate reach ground only through their bottom-plate drivers (RC of about 100 ps at tt), while 114 units of each REF top plate are tied to VSS. As CLKC rises, the SIG top plates fall by 1.7 to 2.9 mV at tt (7.5 to 9.9 at ff_hot) against 0 to 0.7 (3.2 to 4.8) on the REF side, at every edge.
-- B2 and A3 still moving at P1 (since fixed). At ss_cold the pull-down gates of B2 and A3 are still rising through 1.19 V 250 ps before the P1 edge. The rising halves are then halfway to VREF and the falling halves have not yet left the input level. The pull-ups (3 um a unit) lead the pull-downs (0.2 um a unit), so at mid-scale the SIG common mode is 21 mV high and falling at 65 mV/ns when CLKC rises (+5.8 mV at the read point). At tt the falling halves of the N side start from 1.166 V at x = 3.6 and are still 65 mV above ground 250 ps before P1, which together with the larger kick adds about 1.7 mV at the far ends.
+- B2 and A3 still moving at P1. At ss_cold the pull-down gates of B2 and A3 are still rising through 1.19 V 250 ps before the P1 edge. The rising halves are then halfway to VREF and the falling halves have not yet left the input level. The pull-ups (3 um a unit) lead the pull-downs (0.2 um a unit), so at mid-scale the SIG common mode is 21 mV high and falling at 65 mV/ns when CLKC rises (+5.8 mV at the read point). At tt the falling halves of the N side start from 1.166 V at x = 3.6 and are still 65 mV above ground 250 ps before P1, which together with the larger kick adds about 1.7 mV at the far ends.
 - VCM drifting through the bench. The REF resets draw about 48 fC a conversion from VCM (1.4 uA), and VCM relaxes from its operating-point value with a time constant near 100 ns. The REF top plates follow it from 598.1 to 595.1 mV between the first and third measured conversions at tt, while the SIG top plates stay between 596.8 and 597.8 mV at the same edges, so the later edges of the third conversion read about 5 mV higher than those of the first.
 
 Attempts, each in a scratch copy of the bench (worst edge, schematic):
@@ -151,14 +151,14 @@ Attempts, each in a scratch copy of the bench (worst edge, schematic):
 | MOS holds with 20 pF on VCM | 8.5 | not run | not run |
 | a second isolation switch in parallel on every bus | 9.6 | 31.2 | not run |
 | B2/A3 drivers at 10 and 0.8 um a unit, DRV and DRVB from 4-fold taps on iso_pre | 7.6 | 3.7 | 7.7 |
-| the same drivers, DRV from a 2-fold tap on iso_pre and DRVB after it (kept) | 7.3 | 3.6 | 8.0 |
+| the same drivers, DRV from a 2-fold tap on iso_pre and DRVB after it (not kept, see below) | 7.3 | 3.6 | 8.0 |
 
 - The softer REF top plates do follow the SIG ones at the CLKC edge (-2.9 against -2.9 mV at tt), but they also lengthen the tail of the 32-step at ss_cold, where the REF common mode then rises by 2.5 to 4 mV into the P1 edge. No hold value that we tried helps at all three corners, so none was kept.
 - A smaller VCM capacitor recovers VCM within a conversion but leaves the REF top plates' own memory, and the drift grows. A larger one slows the drift without changing where VCM settles.
 - A second isolation switch doubles the boost charge drawn from the top plates, lowers VCM further, and leaves the buses 44 mV from their top plates at the far-end P1 edges at ss_cold.
 - What is left needs changes outside these blocks: less kick at the conducting SIG gate, a VCM whose loaded level does not depend on the recent conversions, and a VREF that has recovered from the B2/A3 hand-over draw by the P1 compare.
 
-## B2 and A3 still moving at the P1 compare
+## B2 and A3 still moving at the P1 compare (open)
 
 At ss_cold the B2 and A3 bottom plates were far from their start levels when CLKC rose for P1, which put about 6 mV into the common_mode row and used up part of cycle 1's redundancy. We ran copies of cm_check that also write the eight B2/A3 bottom plates, their pull-up and pull-down gates, DRV, DRVB, ISO and VREF (schematic, SIG-DAC array extracted). Times are taken against the P1 CLKC crossing, at mid-scale (x = 64.3) and at the far ends (x = 3.6 and 124.4, halves with more than 0.3 V to move). A half counts as settled once it is within 1 % of its step of its level at the compare (VREF or ground), and within 3 mV if it starts less than 0.3 V away.
 
@@ -175,7 +175,7 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 | ff_hot | falling halves settled, mid-scale, far ends | -237, -239 ps | -1129, -1079 ps |
 
 - Cause: DRV followed ISO by two gates, and the pull-down gates came one NOR after DRVB, from NORs of minimum size. The pull-downs were 0.2 um a unit. The pull-ups (3 um a unit) have only VREF of gate drive, and at ss_cold a pfet from VREF carries 13 uA/um at 0.3 V across, against 280 uA/um for the nfet at 1.62 V (operating point of single devices). The rising halves then settled with a time constant near 0.3 ns.
-- Fix: DRV starts from iso_pre, in step with ISO, through a small tap and a 16-fold inverter, and DRVB follows DRV. The B2/A3 drivers are 10 um (pull-up) and 0.8 um (pull-down) a unit, and each pull-down NOR is sized for four times its driver nfet. The array and its extraction are regenerated from the same table.
+- Attempt: DRV starts from iso_pre, in step with ISO, through a small tap and a 16-fold inverter, and DRVB follows DRV. The B2/A3 drivers are 10 um (pull-up) and 0.8 um (pull-down) a unit, and each pull-down NOR is sized for four times its driver nfet. The array and its extraction are regenerated from the same table.
 - A first cut hung two 4-fold inverters on iso_pre, one for DRVB and one for DRV. That delayed the REF steps and their overlap with the REF isolation switches' boost, and `dac_ratio` at tt read the P4 threshold at +3.71 % (against +2.09 % before the change, and +1.86 % with the new array alone). With the 2-fold tap it reads +2.41 %.
 - At ss_cold the halves with more than 0.3 V to move are within 1 % of the VREF of the same instant by -408 ps at mid-scale and -357 ps at the far ends. VREF itself dips 23 mV about 700 ps before the compare as they draw their charge, and is still 7 to 8 mV under its P1 level at -300 ps, so the rising halves meet the 1 % mark against their level at the compare only at -173 ps (mid-scale) and -257 ps (far ends). The 300 ps aim is therefore met at tt and ff_hot and missed at ss_cold by VREF's recovery, which the pending reference decoupling item covers. The U halves that start near VREF at the far ends are pulled down as the opposite halves fall and sit 13 mV under their P1 level at -300 ps. They come within 3 mV of VREF at -215 ps and of their P1 level at -121 ps.
 - The REF steps start 20 ps later at ss_cold with the tap on iso_pre, and they are still the first hold-side control to switch at every corner. The hand-over gap reads 235 ps at tt, 351 at ss_cold and 195 at ff_hot (`handover`, against 331 at ss_cold and 194 at ff_hot before, and 223 at tt in the README's full run).
@@ -183,6 +183,7 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 - Costs: `power` at tt reads 1.18 mW (0.92 from VDD, 0.25 from VREF) against 1.10 mW in the last full run. The B2/A3 pull-up gates now hold about 0.6 pF of gate, which VDD charges once a conversion (about 0.06 mW at 30 MS/s). `forced_nce` at ss_cold still reads 0 LSB and no miss.
 - `comparator_kick` at tt reads a net kick of 13.4 mV against 27.0 mV on the base cells (a hand-run copy of the bench), but not because the kick fell. The P1 decision of CMP_HIGH that set the old figure now sits 17.18 V_u beyond its threshold instead of 16.58, outside the bench's 17 V_u window, and its own kick is 25.0 mV against 27.0. The row should not be read as met on this run.
 - `comparator_kick` at ss_cold reads a net kick of 97.9 mV, against 40.8 mV on the base cells (hand-run copy). The bench calibrates its cases from the residue at the first P1 edge, and its gain there fell from 0.79 to 0.63 (0.84 at tt on both), so the case meant for +16 V_u sits at +8.9 V_u, where the kick is larger. The decision time reads 1.037 ns (1.034 before), and at ff_hot the bench reads 16.1 mV. A 9.8 ns copy of the calibration run shows the first conversion after the operating point: ISO reaches half supply at 9.01 ns against 8.83 ns on the base cells, after DRV (8.68 ns), so the SIG buses read 387 mV against 470 mV on the top plates at the calibration edge. In the later conversions of cm_check, ISO moves by only 12 ps. Why the first hand-over is slower is not yet traced, and it is open.
+- Not kept. On the merged cells, with the kick bench calibrating on conversion 1, `comparator_kick` at ss_cold still read a calibration gain of 0.615 (0.831 at tt) and a net kick of 132.6 mV at the +11.7 V_u case, against 34.9 mV before the change. The same run with the old DRV timing and the new drivers read 131.8 mV and a cm_check of 41.0 mV at ss_cold, so the larger drivers are what slow the P1 settling of the buses behind the isolation switches at ss_cold, and the DRV timing is what brings the common mode in. Together with the power cost on a locked row already over its limit, the converter keeps the 3 and 0.2 um drivers and the old DRV, and the settling of B2 and A3 at ss_cold stays open.
 
 ## Decap fingers shortened
 

@@ -31,16 +31,14 @@ The layout measures 222.6 by 80.0 um (17,805 um2). Figures below are from `signo
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, netgen | match |
-| Cp_top, TOPP and TOPN to every net that does not move with a group | 27.6 fF each |
+| Cp_top, TOPP and TOPN to every net that does not move with a group | 25.5 fF each |
 | Top plate to bottom-plate wiring | about 1.3 fF a unit, which moves with its group |
 
 | Corner | Largest weight error | Move | Unit step |
 |---|---|---|---|
-| tt | 0.037 LSB | A1 | 16.08 mV |
-| ss_cold | 0.032 LSB | A1 | 16.10 mV |
-| ff_hot | 0.044 LSB | A1 | 16.05 mV |
-
-The B2 and A3 drivers grew to 10 um (pull-up) and 0.8 um (pull-down) a unit, which fit in their bands without moving the outline. Cp_top grew by 2.1 fF with them (25.5 fF before), and the unit step read 16.30, 16.32 and 16.28 mV before at the three corners.
+| tt | 0.036 LSB | A1 | 16.30 mV |
+| ss_cold | 0.031 LSB | A1 | 16.32 mV |
+| ff_hot | 0.043 LSB | A1 | 16.28 mV |
 
 The weight row (sigdac_weights) moves each group down and up in turn (the falling half on one side with the rising half on the other), undoes the move 8 ns later, and takes the step of each top plate as the mean of the move and its undo, which removes a linear hold drift. Weights are scaled to the mean unit of all twelve moves, so a common error in every unit, such as the 1.3 fF of wiring, does not count. The bound of 0.2 LSB holds because cycles 3 and 4 absorb no error, so a weight error reaches the code directly.
 
