@@ -150,11 +150,41 @@ Attempts, each in a scratch copy of the bench (worst edge, schematic):
 | both of the above, MOS holds | 5.6 | not run | not run |
 | MOS holds with 20 pF on VCM | 8.5 | not run | not run |
 | a second isolation switch in parallel on every bus | 9.6 | 31.2 | not run |
+| fixed REF units on one bottom plate a side, held on VSS by an always-on NMOS of 0.2 um a unit (`signoff sim`) | 6.78 | 8.91 | 5.51 |
+| the same with 57 of the 113 units on VREF through 2 um of PMOS a unit (`signoff sim`) | not run | 11.52 | not run |
+| the hold at 0.8 um a unit, kept (`signoff sim`, see "REF top plates held through an always-on NMOS") | 7.54 | 9.25 | 6.62 |
 
-- The softer REF top plates do follow the SIG ones at the CLKC edge (-2.9 against -2.9 mV at tt), but they also lengthen the tail of the 32-step at ss_cold, where the REF common mode then rises by 2.5 to 4 mV into the P1 edge. No hold value that we tried helps at all three corners, so none was kept.
+- The softer REF top plates do follow the SIG ones at the CLKC edge (-2.9 against -2.9 mV at tt), but they also lengthen the tail of the 32-step at ss_cold, where the REF common mode then rises by 2.5 to 4 mV into the P1 edge. No hold value that we tried helps at all three corners, so none of these was kept. A hold on VSS alone is kept (next section).
 - A smaller VCM capacitor recovers VCM within a conversion but leaves the REF top plates' own memory, and the drift grows. A larger one slows the drift without changing where VCM settles.
 - A second isolation switch doubles the boost charge drawn from the top plates, lowers VCM further, and leaves the buses 44 mV from their top plates at the far-end P1 edges at ss_cold.
 - What is left needs changes outside these blocks: B2 and A3 at their start levels well before P1 at ss_cold (DRV timing or their pull-downs), less kick at the conducting SIG gate, and a VCM whose loaded level does not depend on the recent conversions.
+
+## REF top plates held through an always-on NMOS
+
+The fixed units of each REF top plate, 113 units and the trim, now sit on one bottom plate a side, held on VSS by an always-on NMOS (gate on VDD) with 1.5 fF of wire a unit on that node. The REF top plates then give way to the comparator kick as the SIG top plates do, so the net kick at a P1 trip and the common-mode difference at the compares fall. At DC the bottom plate sits on VSS, so the thresholds are unchanged once it has settled.
+
+The first hold had the SIG driver's own 0.2 um a unit (22.6 um a side). It took about half of the top-plate part off the kick, but it moved every REF threshold low at dac_ratio's read point (CLKC at half VDD), and most at ff_hot. We take this to be the kick that has already reached the softer REF top plates by that point, which comes earliest at ff_hot, but it was not separated. The P4 threshold then fell from +2.09 % to -2.46 % at tt and read -8.61 % at ff_hot against +0.50 % at ss_cold, a spread that no trim of the offset stack fits into the ±3 % row. A stiffer hold narrows that spread, so the kept hold is 0.8 um a unit (90.4 um a side) and the offset stack went from 2.1 to 2.18 um MIMs (0.102 to 0.109 u) to centre P4. Holding half of the fixed units on VREF, as the SIG side's mid-scale state is, raised every P1 edge of cm_check at ss_cold by 2.6 to 2.9 mV and was dropped.
+
+All runs are `signoff sim signoff/sar7.toml BENCH --corner CORNER --samples 0`, schematic, with the SIG-DAC array from its merged extraction. Before is the REF-DAC with its fixed units tied to VSS (kick and common-mode figures as recorded in doc/comparator_notes.md and above, dac_ratio rerun at tt only). The 0.2 um column has the old 2.1 um offset stack, the kept column the 2.18 um one.
+
+| Run | Before | 0.2 um a unit | 0.8 um a unit, kept |
+|---|---|---|---|
+| comparator_kick tt: net kick, CMP_HIGH 16 Vu beyond P1 | 26.35 mV | 16.93 mV | 24.00 mV |
+| comparator_kick ss_cold: net kick (13.4 to 13.5 Vu) | 34.90 mV | 32.16 mV | 32.90 mV |
+| comparator_kick ff_hot: net kick | 30.72 mV | 22.42 mV | 28.12 mV |
+| comparator_kick tt, ss_cold, ff_hot: CMP_LOW 8 Vu beyond P1 | 14.51, 11.31, 17.02 mV | 7.31, 10.79, 9.04 mV | 12.54, 11.02, 14.41 mV |
+| comparator_kick tt, ss_cold, ff_hot: 1 Vu decision | 0.649, 1.033, 0.501 ns | 0.652, 1.033, 0.501 ns | 0.649, 1.033, 0.501 ns |
+| comparator_kick: wrong decisions | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| cm_check tt, ss_cold, ff_hot | 8.2, 9.0, 8.3 mV | 6.78, 8.91, 5.51 mV | 7.54, 9.25, 6.62 mV |
+| dac_ratio tt: gain, P1, P2, P3, P4 | +0.49, -1.25, +0.10, +1.86, +2.09 % | +0.49, -2.35, -0.82, +0.40, -2.46 % | +0.49, -1.62, -0.16, +1.62, +1.64 % |
+| dac_ratio ss_cold: gain, P1, P2, P3, P4 | not rerun | +0.05, +0.52, +0.35, +0.67, +0.50 % | +0.05, +0.71, +0.63, +1.23, +2.62 % |
+| dac_ratio ff_hot: gain, P1, P2, P3, P4 | not rerun | +0.52, -3.08, -1.31, -2.23, -8.61 % | +0.52, -2.12, -0.34, -0.27, -2.56 % |
+
+The 0.4 um hold read -5.15 % at P4 at ff_hot, and the 0.8 um hold with the old stack read +0.89 % at tt, +1.90 % at ss_cold and -3.31 % at ff_hot (dac_ratio, P4).
+
+- The kept hold gives back most of what the matched one gained, because the P4 threshold at ff_hot bounds it. A hold of SIG strength needs a threshold correction that follows the corner, which the offset stack, a fixed capacitance, cannot give.
+- cm_check at ss_cold reads 0.25 mV more than before, at the P1 edge of the third measured conversion (109.88 ns). The remaining difference there is B2 and A3 still moving at P1, and at tt and ff_hot the isolation-switch drop and the VCM drift (section above).
+- The kick at ss_cold is still set by the SIG bus settling through its isolation switch (doc/comparator_notes.md, failure 22), which no REF-DAC change reaches.
 
 ## Decap fingers shortened
 
