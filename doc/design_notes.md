@@ -180,7 +180,7 @@ All runs are `signoff sim signoff/sar7.toml BENCH --corner CORNER --samples 0`, 
 | dac_ratio ss_cold: gain, P1, P2, P3, P4 | not rerun | +0.05, +0.52, +0.35, +0.67, +0.50 % | +0.05, +0.71, +0.63, +1.23, +2.62 % |
 | dac_ratio ff_hot: gain, P1, P2, P3, P4 | not rerun | +0.52, -3.08, -1.31, -2.23, -8.61 % | +0.52, -2.12, -0.34, -0.27, -2.56 % |
 
-The 0.4 um hold read -5.15 % at P4 at ff_hot, and the 0.8 um hold with the old stack read +0.89 % at tt, +1.90 % at ss_cold and -3.31 % at ff_hot (dac_ratio, P4).
+The 0.4 um hold read -5.15 % at P4 at ff_hot, and the 0.8 um hold with the old stack read +0.89 % at tt, +1.90 % at ss_cold and -3.31 % at ff_hot (dac_ratio, P4). With the kept hold, dc_codes32 chunk 3 reads 97 101 105 109 113 117 122 125 at tt and 97 101 105 110 113 117 122 125 at ss_cold against the ideal 97 101 105 109 113 117 121 125, at most 1 LSB (`--at chunk=3`). That chunk was not rerun on the old REF-DAC, whose figure in the README is also 1 LSB.
 
 - The kept hold gives back most of what the matched one gained, because the P4 threshold at ff_hot bounds it. A hold of SIG strength needs a threshold correction that follows the corner, which the offset stack, a fixed capacitance, cannot give.
 - cm_check at ss_cold reads 0.25 mV more than before, at the P1 edge of the third measured conversion (109.88 ns). The remaining difference there is B2 and A3 still moving at P1, and at tt and ff_hot the isolation-switch drop and the VCM drift (section above).
