@@ -182,7 +182,7 @@ All runs are `signoff sim signoff/sar7.toml BENCH --corner CORNER --samples 0`, 
 
 The 0.4 um hold read -5.15 % at P4 at ff_hot, and the 0.8 um hold with the old stack read +0.89 % at tt, +1.90 % at ss_cold and -3.31 % at ff_hot (dac_ratio, P4). With the kept hold, dc_codes32 chunk 3 reads 97 101 105 109 113 117 122 125 at tt and 97 101 105 110 113 117 122 125 at ss_cold against the ideal 97 101 105 109 113 117 121 125, at most 1 LSB (`--at chunk=3`). That chunk was not rerun on the old REF-DAC, whose figure in the README is also 1 LSB.
 
-`comparator_offset --corner tt --samples 2` with the kept hold reads, for samples 1 and 2, +25.51 and +14.57 mV for CMP_HIGH at P1, -12.55 and -14.66 mV for CMP_LOW at P1, +1.16 and -7.13 mV for CMP_HIGH at P4, +8.01 and +1.79 mV for CMP_LOW at P4 and -14.10 and +2.22 mV for CMP_MID, with every search closed. The nominal P1 trips were at +-38.99 mV before (doc/comparator_notes.md, failure 20) and were not rerun. The two new devices shift the mismatch draws, so these samples are not paired with earlier runs, and the CMP_MID figure of sample 1 needs the 30-sample run before it is read as a change.
+`comparator_offset --corner tt --samples 2` with the kept hold reads, for samples 1 and 2, +25.51 and +14.57 mV for CMP_HIGH at P1, -12.55 and -14.66 mV for CMP_LOW at P1, +1.16 and -7.13 mV for CMP_HIGH at P4, +8.01 and +1.79 mV for CMP_LOW at P4 and -14.10 and +2.22 mV for CMP_MID, with every search closed. Without mismatch (`--samples 0`) the P1 trips sit at +-22.07 mV against +-38.99 before (doc/comparator_notes.md, failure 20), the P4 trips at +-0.21 mV against +-1.04, and CMP_MID at -0.04 mV against +0.08. The two new devices can shift the mismatch draws (failure 20 there), so the two samples are not paired with earlier runs, and the CMP_MID figure of sample 1 needs the 30-sample run before it is read as a change.
 
 - The kept hold gives back most of what the matched one gained, because the P4 threshold at ff_hot bounds it. A hold of SIG strength needs a threshold correction that follows the corner, which the offset stack, a fixed capacitance, cannot give.
 - cm_check at ss_cold reads 0.25 mV more than before, at the P1 edge of the third measured conversion (109.88 ns). The remaining difference there is B2 and A3 still moving at P1, and at tt and ff_hot the isolation-switch drop and the VCM drift (section above).
