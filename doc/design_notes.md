@@ -154,9 +154,9 @@ Attempts, each in a scratch copy of the bench (worst edge, schematic):
 | the same drivers, DRV from a 2-fold tap on iso_pre and DRVB after it (not kept, see below) | 7.3 | 3.6 | 8.0 |
 | fixed REF units on one bottom plate a side, held on VSS by an always-on NMOS of 0.2 um a unit (`signoff sim`) | 6.78 | 8.91 | 5.51 |
 | the same with 57 of the 113 units on VREF through 2 um of PMOS a unit (`signoff sim`) | not run | 11.52 | not run |
-| the hold at 0.8 um a unit, kept (`signoff sim`, see "REF top plates held through an always-on NMOS") | 7.54 | 9.25 | 6.62 |
+| the hold at 0.8 um a unit (`signoff sim`, not kept, see "REF top plates held through an always-on NMOS") | 7.54 | 9.25 | 6.62 |
 
-- The softer REF top plates do follow the SIG ones at the CLKC edge (-2.9 against -2.9 mV at tt), but they also lengthen the tail of the 32-step at ss_cold, where the REF common mode then rises by 2.5 to 4 mV into the P1 edge. No hold value that we tried helps at all three corners, so none of these was kept. A hold on VSS alone is kept (next section).
+- The softer REF top plates do follow the SIG ones at the CLKC edge (-2.9 against -2.9 mV at tt), but they also lengthen the tail of the 32-step at ss_cold, where the REF common mode then rises by 2.5 to 4 mV into the P1 edge. No hold value that we tried helps at all three corners, so none of these was kept, and neither was the hold on VSS alone (next section).
 - A smaller VCM capacitor recovers VCM within a conversion but leaves the REF top plates' own memory, and the drift grows. A larger one slows the drift without changing where VCM settles.
 - A second isolation switch doubles the boost charge drawn from the top plates, lowers VCM further, and leaves the buses 44 mV from their top plates at the far-end P1 edges at ss_cold.
 - What is left needs changes outside these blocks: less kick at the conducting SIG gate, a VCM whose loaded level does not depend on the recent conversions, and a VREF that has recovered from the B2/A3 hand-over draw by the P1 compare.
@@ -188,15 +188,15 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 - `comparator_kick` at ss_cold reads a net kick of 97.9 mV, against 40.8 mV on the base cells (hand-run copy). The bench calibrates its cases from the residue at the first P1 edge, and its gain there fell from 0.79 to 0.63 (0.84 at tt on both), so the case meant for +16 V_u sits at +8.9 V_u, where the kick is larger. The decision time reads 1.037 ns (1.034 before), and at ff_hot the bench reads 16.1 mV. A 9.8 ns copy of the calibration run shows the first conversion after the operating point: ISO reaches half supply at 9.01 ns against 8.83 ns on the base cells, after DRV (8.68 ns), so the SIG buses read 387 mV against 470 mV on the top plates at the calibration edge. In the later conversions of cm_check, ISO moves by only 12 ps. Why the first hand-over is slower is not yet traced, and it is open.
 - Not kept. On the merged cells, with the kick bench calibrating on conversion 1, `comparator_kick` at ss_cold still read a calibration gain of 0.615 (0.831 at tt) and a net kick of 132.6 mV at the +11.7 V_u case, against 34.9 mV before the change. The same run with the old DRV timing and the new drivers read 131.8 mV and a cm_check of 41.0 mV at ss_cold, so the larger drivers are what slow the P1 settling of the buses behind the isolation switches at ss_cold, and the DRV timing is what brings the common mode in. Together with the power cost on a locked row already over its limit, the converter keeps the 3 and 0.2 um drivers and the old DRV, and the settling of B2 and A3 at ss_cold stays open.
 
-## REF top plates held through an always-on NMOS
+## REF top plates held through an always-on NMOS (not kept)
 
-The fixed units of each REF top plate, 113 units and the trim, now sit on one bottom plate a side, held on VSS by an always-on NMOS (gate on VDD) with 1.5 fF of wire a unit on that node. The REF top plates then give way to the comparator kick as the SIG top plates do, so the net kick at a P1 trip and the common-mode difference at the compares fall. At DC the bottom plate sits on VSS, so the thresholds are unchanged once it has settled.
+In this attempt the fixed units of each REF top plate, 113 units and the trim, sat on one bottom plate a side, held on VSS by an always-on NMOS (gate on VDD) with 1.5 fF of wire a unit on that node. The REF top plates then give way to the comparator kick as the SIG top plates do, so the net kick at a P1 trip and the common-mode difference at the compares fall. At DC the bottom plate sits on VSS, so the thresholds are unchanged once it has settled.
 
-The first hold had the SIG driver's own 0.2 um a unit (22.6 um a side). It took about half of the top-plate part off the kick, but it moved every REF threshold low at dac_ratio's read point (CLKC at half VDD), and most at ff_hot. We take this to be the kick that has already reached the softer REF top plates by that point, which comes earliest at ff_hot, but it was not separated. The P4 threshold then fell from +2.09 % to -2.46 % at tt and read -8.61 % at ff_hot against +0.50 % at ss_cold, a spread that no trim of the offset stack fits into the ±3 % row. A stiffer hold narrows that spread, so the kept hold is 0.8 um a unit (90.4 um a side) and the offset stack went from 2.1 to 2.18 um MIMs (0.102 to 0.109 u) to centre P4. Holding half of the fixed units on VREF, as the SIG side's mid-scale state is, raised every P1 edge of cm_check at ss_cold by 2.6 to 2.9 mV and was dropped.
+The first hold had the SIG driver's own 0.2 um a unit (22.6 um a side). It took about half of the top-plate part off the kick, but it moved every REF threshold low at dac_ratio's read point (CLKC at half VDD), and most at ff_hot. We take this to be the kick that has already reached the softer REF top plates by that point, which comes earliest at ff_hot, but it was not separated. The P4 threshold then fell from +2.09 % to -2.46 % at tt and read -8.61 % at ff_hot against +0.50 % at ss_cold, a spread that no trim of the offset stack fits into the ±3 % row. A stiffer hold narrows that spread, so the hold tried last is 0.8 um a unit (90.4 um a side) and the offset stack went from 2.1 to 2.18 um MIMs (0.102 to 0.109 u) to centre P4. Holding half of the fixed units on VREF, as the SIG side's mid-scale state is, raised every P1 edge of cm_check at ss_cold by 2.6 to 2.9 mV and was dropped.
 
 All runs are `signoff sim signoff/sar7.toml BENCH --corner CORNER --samples 0`, schematic, with the SIG-DAC array from its merged extraction. Before is the REF-DAC with its fixed units tied to VSS (kick and common-mode figures as recorded in doc/comparator_notes.md and above, dac_ratio rerun at tt only). The 0.2 um column has the old 2.1 um offset stack, the kept column the 2.18 um one.
 
-| Run | Before | 0.2 um a unit | 0.8 um a unit, kept |
+| Run | Before | 0.2 um a unit | 0.8 um a unit |
 |---|---|---|---|
 | comparator_kick tt: net kick, CMP_HIGH 16 Vu beyond P1 | 26.35 mV | 16.93 mV | 24.00 mV |
 | comparator_kick ss_cold: net kick (13.4 to 13.5 Vu) | 34.90 mV | 32.16 mV | 32.90 mV |
@@ -213,9 +213,10 @@ The 0.4 um hold read -5.15 % at P4 at ff_hot, and the 0.8 um hold with the old s
 
 `comparator_offset --corner tt --samples 2` with the kept hold reads, for samples 1 and 2, +25.51 and +14.57 mV for CMP_HIGH at P1, -12.55 and -14.66 mV for CMP_LOW at P1, +1.16 and -7.13 mV for CMP_HIGH at P4, +8.01 and +1.79 mV for CMP_LOW at P4 and -14.10 and +2.22 mV for CMP_MID, with every search closed. Without mismatch (`--samples 0`) the P1 trips sit at +-22.07 mV against +-38.99 before (doc/comparator_notes.md, failure 20), the P4 trips at +-0.21 mV against +-1.04, and CMP_MID at -0.04 mV against +0.08. The two new devices can shift the mismatch draws (failure 20 there), so the two samples are not paired with earlier runs, and the CMP_MID figure of sample 1 needs the 30-sample run before it is read as a change.
 
-- The kept hold gives back most of what the matched one gained, because the P4 threshold at ff_hot bounds it. A hold of SIG strength needs a threshold correction that follows the corner, which the offset stack, a fixed capacitance, cannot give.
+- The 0.8 um hold gives back most of what the matched one gained, because the P4 threshold at ff_hot bounds it. A hold of SIG strength needs a threshold correction that follows the corner, which the offset stack, a fixed capacitance, cannot give.
 - cm_check at ss_cold reads 0.25 mV more than before, at the P1 edge of the third measured conversion (109.88 ns). The remaining difference there is B2 and A3 still moving at P1, and at tt and ff_hot the isolation-switch drop and the VCM drift (section above).
 - The kick at ss_cold is still set by the SIG bus settling through its isolation switch (doc/comparator_notes.md, failure 22), which no REF-DAC change reaches.
+- Not kept. Together with the bootstrapped switch's stress fix (doc/bootstrap_notes.md), which also lowers the P4 threshold at ff_hot, `dac_ratio` read P4 at +0.96 % at tt, +2.43 % at ss_cold and -3.52 % at ff_hot, a spread of 5.95 % that a retrim of the offset stack would fit into the ±3 % row with 0.03 % to spare. The converter keeps the REF-DAC with its fixed units on VSS and the 2.1 um stack, and the stress fix.
 
 ## Decap fingers shortened
 
