@@ -50,7 +50,7 @@ layout-png: build/layout/sigdac_array.gds
 
 # MAIN JOB
 convert: deps netlists layout
-	$(SIGNOFF) sim signoff/sar7.toml dc_codes64 --corner $(CORNER) --at chunk=$(CHUNK)
+	$(SIGNOFF) sim signoff/sar7.toml dc_codes64 --corner $(CORNER) --at chunk=$(CHUNK) --out build/convert
 
 # TESTS
 test: pytest signoff
@@ -67,11 +67,11 @@ signoff: deps netlists layout
 
 # LONGER SWEEPS, results recorded in doc/
 corners: netlists layout
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner --samples 0 -j 4; done
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner --samples 0 -j 4 --out build/corners/$$corner; done
 
 # Near-Nyquist bin first, then the slow reference; about 6 minutes each
 sampling: netlists layout
-	for bin in 480 32; do $(SIGNOFF) sim signoff/sar7.toml sampler_dynamic --corner $(CORNER) --at bin=$$bin; done
+	for bin in 480 32; do $(SIGNOFF) sim signoff/sar7.toml sampler_dynamic --corner $(CORNER) --at bin=$$bin --out build/sampling/$(CORNER)_$$bin; done
 
 # MISMATCH, outside CI: the ratio bench over 30 fixed seeds at tt; the rows
 # and every sample's figures go to build/mismatch/.
