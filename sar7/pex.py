@@ -1,4 +1,4 @@
-"""The SIG-DAC array's extracted netlist, with the schematic's port order and node names that ngspice reads."""
+"""The SIG-DAC array's extracted netlist, with the schematic's port order and its bottom-plate names."""
 import argparse
 import re
 import sys
@@ -25,7 +25,48 @@ def node(token):
     return "n_" + token[:-1] if token.endswith("#") else token
 
 
-def rewrite(extracted, schematic_ports, name="sigdac_array"):
+def fets(text):
+    """(drain, gate, source, model) of every MOSFET instance in a netlist body."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        tokens = [token for token in line.split() if "=" not in token]
+        if len(tokens) >= 6 and tokens[0][0] in "Xx" and "fet" in tokens[5]:
+            found.append((tokens[1], tokens[2], tokens[3], tokens[5]))
+    return found
+
+
+def schematic_names(schematic, extracted, ports):
+    """Names of the schematic's internal nets for the extracted nets that one device pins down.
+
+    A schematic net is found where a device of one model, gated by a port,
+    joins it to another port, and the extraction holds exactly one such device
+    net. Nets that no device pins down keep Magic's names.
+    """
+    ports = set(ports)
+    signatures = {}
+    for drain, gate, source, model in fets(schematic):
+        if gate not in ports:
+            continue
+        for inner, outer in ((drain, source), (source, drain)):
+            if inner not in ports and outer in ports:
+                signatures.setdefault((model, gate, outer), set()).add(inner)
+
+    proposals = {}
+    for drain, gate, source, model in fets(extracted):
+        for inner, outer in ((drain, source), (source, drain)):
+            nets = signatures.get((model, gate, outer))
+            if nets is not None and len(nets) == 1 and inner not in ports:
+                proposals.setdefault(inner, set()).update(nets)
+
+    names = {}
+    for net, candidates in proposals.items():
+        if len(candidates) == 1:
+            names[net] = next(iter(candidates))
+    taken = list(names.values())
+    return {net: target for net, target in names.items() if taken.count(target) == 1}
+
+
+def rewrite(extracted, schematic_ports, name="sigdac_array", names=None):
     """The extracted subcircuit, whatever Magic named its flattened cell, renamed to the schematic's."""
     joined = re.sub(r"\n\+", " ", extracted)
     body = re.search(r"^\.subckt\s+(\S+)\s+(.*?)$\n(.*?)^\.ends", joined, re.M | re.S | re.I)
@@ -46,7 +87,8 @@ def rewrite(extracted, schematic_ports, name="sigdac_array"):
         if line[0] not in "XxCc":
             raise NetlistError(f"unexpected element: {line}")
         tokens = line.split()
-        lines.append(" ".join(node(token) if "=" not in token else token for token in tokens) + "\n")
+        names = names or {}
+        lines.append(" ".join(token if "=" in token else names.get(token, node(token)) for token in tokens) + "\n")
         devices += line[0] in "Xx"
     if devices == 0:
         raise NetlistError("no devices extracted")
@@ -61,8 +103,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        schematic_ports = subckt_ports(Path(args.schematic).read_text(), "sigdac_array")
-        text = rewrite(Path(args.extracted).read_text(), schematic_ports)
+        schematic = Path(args.schematic).read_text()
+        extracted = Path(args.extracted).read_text()
+        schematic_ports = subckt_ports(schematic, "sigdac_array")
+        names = schematic_names(schematic, extracted, schematic_ports)
+        text = rewrite(extracted, schematic_ports, names=names)
     except (OSError, NetlistError) as error:
         print(f"pex: {error}", file=sys.stderr)
         return 1

@@ -43,3 +43,36 @@ def test_no_devices():
 def test_unknown_element():
     with pytest.raises(pex.NetlistError, match="unexpected element"):
         pex.rewrite(".subckt flat A\nR0 A 0 1k\n.ends\n", ["A"])
+
+
+SCHEMATIC = """.subckt sigdac_array TOPP VIN G_A VSS VREF
+xdrv_an bp_a G_A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xdrv_ap bp_a G_A VREF VREF sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xc1 TOPP bp_a sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xsw mid VIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xsw2 mid VIN VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+MAGIC = """.subckt sigdac_flat TOPP VIN G_A VSS VREF
+X0 TOPP a_5_5# sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+X1 a_5_5# G_A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.15
+X2 VREF G_A a_5_5# VREF sky130_fd_pr__pfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=2 l=0.15
+X3 a_9_9# VIN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.15
+.ends
+"""
+
+
+def test_bottom_plates_named_from_their_drivers():
+    ports = ["TOPP", "VIN", "G_A", "VSS", "VREF"]
+    names = pex.schematic_names(SCHEMATIC, MAGIC, ports)
+    assert names == {"a_5_5#": "bp_a", "a_9_9#": "mid"}
+    text = pex.rewrite(MAGIC, ports, names=names)
+    assert "X2 VREF G_A bp_a VREF" in text
+
+
+def test_ambiguous_nets_keep_magic_names():
+    # two schematic nets hang off a VIN-gated nfet to VSS: neither is named
+    schematic = SCHEMATIC.replace("xsw2 mid VIN VREF VSS", "xsw2 other VIN VSS VSS")
+    names = pex.schematic_names(schematic, MAGIC, ["TOPP", "VIN", "G_A", "VSS", "VREF"])
+    assert names == {"a_5_5#": "bp_a"}
