@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - M5
      - VCMC swings 0.54 to 0.64 V within a conversion, VCM and VCMC are decoupled to VDD, and 10 um long MOS decaps hide their channel RC.
      - Loses margin
-     - CMP_MID's REF gates on their own MIM hold node reset to VCM, VCM decoupled to VSS by 10 pF of MIM, no VCMC.
+     - CMP_MID's REF gates on their own MIM hold node reset to VCM, VCM decoupled to VSS by 10 pF of MIM, no VCMC, and the VREF and VDD decaps in 2 um fingers.
      - ``cm_check``, ``power``, DC benches
    * - M6
      - The phase logic had no junction areas and no wire loads, so the ff_hot hand-over gap read optimistic.
@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - M10
      - Milestone 1's CI was near its 30 minute aim before extraction, kicks, mismatch and faults were added.
      - Breaks the CI aim
-     - A CPU budget for every bench in the README, a shorter offset search, faults on benches of a minute or less.
+     - A CPU budget for every bench in the README, a shorter offset search, faults on benches of a minute or less. ngspice's HSPICE mode for the kit's binned models, a node shunt so that the operating point converges, the array's extraction with parallel fingers merged, and a metastable search in one transient.
      - The clean-clone CI time recorded in the README
    * - M11
      - A near-Nyquist sine read about 39.4 dB at tt with sub-LSB errors mirrored about mid-scale, and about 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB.

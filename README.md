@@ -42,55 +42,56 @@ The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's devi
 
 ## Results
 
-Figures from the full `signoff run signoff/sar7.toml` of this revision in the project tree (KLU, fixed seeds), with the SIG-DAC array extracted in every converter bench and every other block as schematic. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. That run ended SIGNOFF FAIL only because its pending list was then stale; the list in `signoff/pending` was written from it.
+Figures from the full `signoff run signoff/sar7.toml` of this revision in the project tree (KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. That run ended SIGNOFF FAIL only because its pending list was then stale (one row left over, one missing); the list in `signoff/pending` was written from it.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | codes_typical: largest code error, 64 DC inputs | 1 LSB | 1 | | | met |
 | codes_corners: largest code error, 32 DC inputs, array extracted | 1.5 LSB | 1 | 1 | 1 | met |
-| metastable_code: input 0.2 mV from the CMP_MID threshold | 2 LSB | 1 | 1 | 1 | met, undecided band under 16 uV |
-| offset_sigma_cmp_low, mid, high (P4 step, CMP_MID at P3, 30 samples) | 6 mV | 5.38, 4.47, 5.39 | | | met |
-| power_typical (VDD 0.85 mW, VREF 0.25 mW) | 0.8 mW | 1.10 | | | missed; the 0.5 mW stretch row is missed too |
+| metastable_code: input 0.2 mV from the CMP_MID threshold | 2 LSB | 1 | 1 | 1 | met, undecided band 0 |
+| offset_sigma_cmp_low, mid, high (P4 step, CMP_MID at P3, 30 samples) | 6 mV | 4.28, 4.67, 5.14 | | | met |
+| power_typical | 0.8 mW | 1.12 | | | missed; the 0.5 mW stretch row is missed too |
 | sndr_nyquist, model_agreement, encoder rows | | | | | not built |
 | forced NCE in each of P1 to P4: code error, misses | 1 LSB, 0 | 0, 0 | 0, 0 | 0, 0 | met (own rows) |
-| hand-over gap at the switch gates | 100 ps | 223 | 331 | 194 | met (own row) |
-| sampled gain against the SIG-DAC unit | ±0.8 % | +0.49 | -0.57 | +0.51 | met (own row) |
-| REF-DAC threshold against SIG-DAC units, P1 / P2 / P3 / P4 | ±10, ±3 % | -1.3 / 0.1 / 1.9 / 2.1 | 0.8 / 0.7 / 1.2 / 2.4 | -1.7 / 0.0 / 0.3 / -1.4 | met (own rows) |
-| bootstrapped switch resistance, 0.1 to 1.1 V | 80 ohm | 66.6 | 72.2 | 77.0 | met (own row) |
-| hold droop over 25 ns | 0.9 mV | 0.001 | 0.000 | 0.447 | met (own row) |
-| switch stress, largest Vgs, Vgd or Vds over VDD | 1.0 | 1.133 | 1.113 | 1.128 | missed (own row) |
-| SIG less REF common mode at a compare edge | 3 mV | 8.2 | 9.0 | 8.3 | missed (own row) |
-| comparator decision, 1 V_u | 1 ns | 0.649 | 1.040 | 0.501 | missed at ss_cold (own row) |
+| hand-over gap at the switch gates | 100 ps | 212 | 322 | 194 | met (own row) |
+| sampled gain against the SIG-DAC unit | ±0.8 % | +0.42 | +0.06 | +0.45 | met (own row) |
+| REF-DAC threshold against SIG-DAC units, P1 / P2 / P3 / P4 | ±10, ±3 % | -1.3 / 0.0 / 1.7 / 1.4 | 0.8 / 0.7 / 1.2 / 2.2 | -1.7 / 0.0 / 0.0 / -2.3 | met (own rows) |
+| bootstrapped switch resistance, 0.1 to 1.1 V | 80 ohm | 66.6 | 72.1 | 77.0 | met (own row) |
+| hold droop over 25 ns | 0.9 mV | 0.001 | 0.000 | 0.445 | met (own row) |
+| switch stress, largest Vgs, Vgd or Vds over VDD | 1.0 | 1.070 | 1.084 | 1.105 | missed (own row) |
+| SIG less REF common mode at a compare edge | 3 mV | 8.25 | 9.71 | 7.99 | missed (own row) |
+| comparator decision, 1 V_u | 1 ns | 0.650 | 1.033 | 0.501 | missed at ss_cold (own row) |
 | comparator wrong decisions | 0 | 0 | 0 | 0 | met (own row) |
-| net kick at a trip, SIG less REF | 15 mV | 27.0 | 3.3 | 17.8 | missed at tt and ff_hot (own row) |
-| offset sigma at the P1 step, low and high | 6 mV | 10.8, 10.1 | | | missed; 5 and 3 samples' P1 searches did not close (own rows) |
+| net kick at a trip, SIG less REF | 15 mV | 26.2 | 15.8 | 30.5 | missed (own row) |
+| offset sigma at the P1 step, low and high (30 samples) | 6 mV | 7.02, 8.49 | | | missed (own rows); every search closed |
 | codes with mismatch, top chunk of the 32-input set, 5 samples | 1.5 LSB | 1 | | | met (own row) |
-| sampled gain and REF ratios P2 to P4 with mismatch, 10 samples | ±0.8, ±3 % | 0.50 to 0.60; P4 0.12 to 2.61 | | | met (own rows) |
+| sampled gain and REF ratios P2, P3 with mismatch, 10 samples | ±0.8, ±3 % | 0.44 to 0.51; P2 -0.09 to 0.51; P3 0.53 to 1.79 | | | met (own rows) |
+| REF ratio P4 with mismatch, 10 samples | ±3 % | -0.73 to 3.49 | | | missed in 2 samples (own row) |
 
 `signoff run signoff/sigdac.toml` passes on the drawn array: DRC clean in KLayout and Magic, LVS match, and group weights within 0.036 LSB of their units at tt, 0.031 at ss_cold and 0.043 at ff_hot on the extraction (doc/layout_notes.md). The planted faults are caught: a unit wired to the wrong group by LVS, and the boot capacitor's pfet on the wrong phase by the isolation-switch resistance row.
 
-The codes that miss by one LSB are single inputs within a few tenths of an LSB of a code edge (for example x = 121.45 reads 122 at every corner). The missed own rows are listed with their causes and attempts in `signoff/pending`, and doc/design_notes.md keeps each failure met on the way with its cause and fix.
+The codes that miss by one LSB are single inputs within a few tenths of an LSB of a code edge (for example x = 121.45 reads 122 at every corner). The missed own rows are listed with their causes and attempts in `signoff/pending`, and doc/design_notes.md keeps each failure met on the way with its cause and fix. The crossings and the 30-seed mismatch run are in doc/crossings.md and doc/mismatch.md.
 
 ## Run times
 
-CPU minutes of each bench in that full run, one thread a run, with the machine's 8 cores all busy (the crossing runs of `make crossings` shared it at lower priority):
+CPU minutes of each bench in that full run, one thread a run, read from each ngspice process every 2 s. The machine's 8 cores were oversubscribed by the `make crossings` and `make mismatch` runs that shared it, which inflates the CPU time of every run.
 
 | Bench | Runs | Longest run | CPU minutes |
 |---|---|---|---|
-| comparator_offset | 30 samples at tt | 10.5 min | 157 |
-| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 5.6 min | 86 |
-| metastable | 1 a corner | 17.4 min | 50 |
-| dc_codes64 | 8 chunks at tt | 5.2 min | 40 |
-| dac_ratio | 1 a corner, and 10 samples at tt | 2.3 min | 26 |
-| comparator_kick | 1 a corner | 3.9 min | 11 |
-| forced_nce | 1 a corner | 3.3 min | 9 |
-| power | 1 at tt | 9.3 min | 9 |
-| handover | 1 a corner | 2.6 min | 8 |
-| cm_check | 1 a corner | 2.4 min | 7 |
-| bootstrap_switch, and its planted fault | 1 a corner each | 1.1 min | 4 |
-| sum | | | 407 |
+| comparator_offset | 30 samples at tt | 6.4 min | 118 |
+| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 4.0 min | 61 |
+| dc_codes64 | 8 chunks at tt | 4.4 min | 33 |
+| metastable | 1 a corner | 5.5 min | 16 |
+| dac_ratio | 1 a corner, and 10 samples at tt | 1.4 min | 16 |
+| comparator_kick | 1 a corner | 2.9 min | 9 |
+| power | 1 at tt | 6.5 min | 7 |
+| forced_nce | 1 a corner | 2.0 min | 6 |
+| cm_check | 1 a corner | 1.7 min | 5 |
+| bootstrap_switch | 1 a corner, and its planted fault at each | 0.9 min | 5 |
+| handover | 1 a corner | 1.5 min | 4 |
+| sum | | | 279 |
 
-The whole run took 53 minutes of wall time and 401 CPU minutes, and `.ci/run` on a clean clone of this revision took 62 minutes and 426 CPU minutes (last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac), against an aim of 30 minutes and a budget of 180 CPU minutes. On a 2-core machine it would not finish within CI's 120 minutes. This is listed in `signoff/pending` (ci_budget). `signoff run signoff/sigdac.toml` adds about 5 CPU minutes.
+The whole run took 49 minutes of wall time and 280 CPU minutes (`time` on `signoff run`), down from 53 minutes and 401 CPU minutes in the run before this revision, against an aim of 30 minutes and a budget of 180 CPU minutes for the whole of CI. The set-up of each run, the operating point, the array's extracted fingers and the metastable search were cut (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is mostly the offset bench and the 25 whole-converter DC runs. CICLEAN
 
 ## Set-up and use
 
@@ -110,7 +111,8 @@ Longer runs, outside CI, each with its results recorded in doc/:
 | Target | Runs |
 |---|---|
 | make sine | 128 coherent samples near Nyquist on the transistors, in sixteen chunks, at tt and ss_cold (use -j8) |
-| make crossings | each block's shortest bench and the end chunks of the 32-input set at the four crossings of `crossings/sar7_crossings.toml` (use -j4) |
+| make crossings | each block's shortest bench and the top chunk of the 32-input set at the four crossings of `crossings/sar7_crossings.toml` (use -j4), results in doc/crossings.md |
+| make mismatch | the ratio bench over 30 fixed seeds at tt, results in doc/mismatch.md |
 | make corners | the 32-input set at the three corners |
 | make sampling | the whole sampler with a near-Nyquist and a slow sine |
 | make layout-png | doc/sigdac_array.png from the built GDS |
