@@ -57,6 +57,24 @@ The delay of the slow bin is poorly defined, since a 0.1 LSB error moves it by h
 
 At both corners the near-Nyquist error is no larger than the slow one, and the residual curves of the two bins have the same shape (positive over the middle of the positive half, negative toward its end, and mirrored below zero). Subtracting the slow run's error from the fast run's at the nearest level leaves at most 0.038 LSB at tt and 0.087 LSB at ss_cold. These are upper bounds on the slope-dependent error, because the matched levels differ by up to 1 LSB and each run has its own fit. The concern that held-plate lags of 2 ns at mid-scale and 0.4 ns at the ends would give 1.4 LSB is not borne out.
 
+## Results on the milestone 2 cells
+
+`make sampling` at tt on the final cells of milestone 2 (bootstrapped isolation switches, mirrored REF side, SIG-DAC array from its merged extraction, everything else schematic); ss_cold was not run:
+
+| Figure | tt, bin 480 | tt, bin 32 |
+|---|---|---|
+| sampling_error_lsb | 0.168 | 0.156 |
+| sampling_error_rms_lsb | 0.099 | 0.098 |
+| sampling_delay_ps | 265 | 375 |
+| sampling_gain | 0.8304 | 0.8309 |
+| sampling_offset_lsb | 0.010 | -0.013 |
+| residue_drift_lsb_per_ns | 6.26 | 6.23 |
+| top_lag_ps_min / max | 297 / 335 | not printed |
+| plate_lag_ps_min / max | -113 / 21 | not printed |
+
+- The near-Nyquist error is again no larger than the slow one, so the slope-dependent error stays small, and the top plates now trail the source by 297 to 335 ps against 372 to 443 ps before.
+- Both bins read about 0.16 LSB of static error, twice the milestone 1 figure, and the residue still moves by 6.2 LSB/ns at the read, 0.1 ns before P1, where it was settled before. The buses now reach the comparators through the bootstrapped isolation switches, which close as P1 begins (doc/design_notes.md, "Isolation switches late at ss_cold"), so the read catches them still settling. The comparators see the same settling at the P1 compare, which the net kick row also reads at ss_cold. Cycle 1's redundancy absorbs it, and the codes rows hold.
+
 ## Mechanisms
 
 **B2 and A3 input switches.** The held bottom plates lead the top plate at most levels. Their unit capacitors move with the top plate during track, so the gates only charge the bottom-plate parasitics, and the remaining lag is set by the 50 ohm source and the bootstrapped switch on the top. At ss_cold we read the wide spread of 0.74 ns as unfinished settling from each conversion's end levels rather than a lag, since samples at one level but of opposite slope differ by hundreds of ps. In a scratch copy outside the repository with the gates four times wider (0.68 um of nfet a unit), ss_cold and bin 480, the plate lag narrowed to -330 to -201 ps. The largest error stayed at 0.237 LSB, and no sample moved by more than 0.038 LSB. The gates are therefore not the dominant mechanism, and we propose no change to `input_switch()`.
