@@ -42,7 +42,7 @@ The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's devi
 
 ## Results
 
-Figures from the full `signoff run signoff/sar7.toml` of this revision in the project tree (KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. That run ended SIGNOFF FAIL only because its pending list was then stale (one row left over, one missing); the list in `signoff/pending` was written from it.
+Figures from the full `signoff run signoff/sar7.toml` of this revision in the project tree (KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. That run ended SIGNOFF FAIL only because its pending list was then stale (one row left over, one missing); the list in `signoff/pending` was written from it, and `.ci/run` on a clean clone then read the same figures (mismatch ratios within 0.00001 %) and ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -74,24 +74,25 @@ The codes that miss by one LSB are single inputs within a few tenths of an LSB o
 
 ## Run times
 
-CPU minutes of each bench in that full run, one thread a run, read from each ngspice process every 2 s. The machine's 8 cores were oversubscribed by the `make crossings` and `make mismatch` runs that shared it, which inflates the CPU time of every run.
+CPU minutes of each bench in `.ci/run` on a clean clone of this revision (commit c05fe90, empty HOME), one thread a run with the machine's 8 cores all busy, read from each ngspice process every 2 s:
 
 | Bench | Runs | Longest run | CPU minutes |
 |---|---|---|---|
-| comparator_offset | 30 samples at tt | 6.4 min | 118 |
-| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 4.0 min | 61 |
-| dc_codes64 | 8 chunks at tt | 4.4 min | 33 |
-| metastable | 1 a corner | 5.5 min | 16 |
-| dac_ratio | 1 a corner, and 10 samples at tt | 1.4 min | 16 |
-| comparator_kick | 1 a corner | 2.9 min | 9 |
+| comparator_offset | 30 samples at tt | 5.2 min | 104 |
+| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 3.6 min | 57 |
+| dc_codes64 | 8 chunks at tt | 3.6 min | 28 |
+| metastable | 1 a corner | 5.3 min | 16 |
+| dac_ratio | 1 a corner, and 10 samples at tt | 1.3 min | 15 |
+| comparator_kick | 1 a corner | 3.0 min | 8 |
 | power | 1 at tt | 6.5 min | 7 |
-| forced_nce | 1 a corner | 2.0 min | 6 |
-| cm_check | 1 a corner | 1.7 min | 5 |
-| bootstrap_switch | 1 a corner, and its planted fault at each | 0.9 min | 5 |
-| handover | 1 a corner | 1.5 min | 4 |
-| sum | | | 279 |
+| cm_check | 1 a corner | 1.9 min | 5 |
+| forced_nce | 1 a corner | 1.6 min | 5 |
+| bootstrap_switch | 1 a corner, and its planted fault at each | 1.0 min | 4 |
+| handover | 1 a corner | 1.4 min | 4 |
+| sigdac_weights | 1 a corner (signoff/sigdac.toml) | 0.9 min | 3 |
+| sum | | | 256 |
 
-The whole run took 49 minutes of wall time and 280 CPU minutes (`time` on `signoff run`), down from 53 minutes and 401 CPU minutes in the run before this revision, against an aim of 30 minutes and a budget of 180 CPU minutes for the whole of CI. The set-up of each run, the operating point, the array's extracted fingers and the metastable search were cut (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is mostly the offset bench and the 25 whole-converter DC runs. CICLEAN
+The whole of `.ci/run` took 36 minutes of wall time and 260 CPU minutes (`time` on `.ci/run`; last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac, exit 0), down from 62 minutes and 426 CPU minutes in the previous milestone, against an aim of 30 minutes and a budget of 180 CPU minutes. This is listed in `signoff/pending` (ci_budget). The set-up of each run, the operating point, the array's extracted fingers and the metastable search were cut (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is mostly the offset bench, about 3.5 CPU minutes a sample, and the 25 whole-converter DC runs. The project-tree sign-off run whose figures are in the table above took 49 minutes and 280 CPU minutes, with `make crossings` and `make mismatch` sharing the machine.
 
 ## Set-up and use
 
