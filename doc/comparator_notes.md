@@ -480,8 +480,11 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   calibration was corrected the same bench read 33.2 mV at ss_cold and 41.8 mV at ff_hot with
   the 1/0.15 drain, and 31.5 mV at ss_cold with the 1/0.3 drain.
 - **Offsets:** the P4 and CMP_MID rows are met and the P1 rows missed, from the 30-sample full
-  run recorded in the README (5.39 and 5.38 mV at P4, 4.47 mV for CMP_MID, 10.1 and 10.8 mV at
-  P1 over the samples whose P1 search closed, 8 of 150 searches unclosed). The 1/0.3 drain had
+  run recorded in the README (5.14 and 4.28 mV at P4 for CMP_HIGH and CMP_LOW, 4.67 mV for
+  CMP_MID, 8.49 and 7.02 mV at P1, every search closed). The milestone 2 run before the
+  simulator and search changes had read 5.39, 5.38 and 4.47 mV, and 10.1 and 10.8 mV at P1 over
+  the samples whose P1 search closed (8 of 150 unclosed); the mismatch draws differ between the
+  two runs, because HSPICE mode changes the order in which the kit draws them. The 1/0.3 drain had
   read 8.09 and 8.44 mV at P1 with every search closed. Without mismatch the P1 trips sit at
   +-38.99 mV (failure 20), and at P1 only one device of each input pair conducts, so the pairs'
   share of the offset is larger there. The offset bench starts each P1
