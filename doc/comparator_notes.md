@@ -483,8 +483,12 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   run recorded in the README (5.14 and 4.28 mV at P4 for CMP_HIGH and CMP_LOW, 4.67 mV for
   CMP_MID, 8.49 and 7.02 mV at P1, every search closed). The milestone 2 run before the
   simulator and search changes had read 5.39, 5.38 and 4.47 mV, and 10.1 and 10.8 mV at P1 over
-  the samples whose P1 search closed (8 of 150 unclosed); the mismatch draws differ between the
-  two runs, because HSPICE mode changes the order in which the kit draws them. The 1/0.3 drain had
+  the samples whose P1 search closed (8 of 150 unclosed). The two runs start each trial from a
+  different operating point (the node shunt lets gmin stepping converge where a transient start
+  was used before) and search along different trials, and sample 2 moved by 9 mV at P1 and
+  0.9 mV at P4 between them; which of the two moved it was not separated. The same seed gives
+  the same draws in HSPICE mode as before (a four-device deck read identical currents with
+  `ngbehavior` hs and hsa). The 1/0.3 drain had
   read 8.09 and 8.44 mV at P1 with every search closed. Without mismatch the P1 trips sit at
   +-38.99 mV (failure 20), and at P1 only one device of each input pair conducts, so the pairs'
   share of the offset is larger there. The offset bench starts each P1
