@@ -70,6 +70,17 @@ Figures from the full `signoff run signoff/sar7.toml` of this revision in the pr
 
 `signoff run signoff/sigdac.toml` passes on the drawn array: DRC clean in KLayout and Magic, LVS match, and group weights within 0.036 LSB of their units at tt, 0.031 at ss_cold and 0.043 at ff_hot on the extraction (doc/layout_notes.md). The planted faults are caught: a unit wired to the wrong group by LVS, and the boot capacitor's pfet on the wrong phase by the isolation-switch resistance row.
 
+A transistor sine record, `make -j8 sine` on the final cells (128 coherent samples of a -0.5 dBFS sine in bin 63 of 128, 14.77 MHz, sixteen chunks of eight conversions, SIG-DAC array extracted), reads:
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| SNDR, from a sine fit | 41.96 dB | 42.97 dB |
+| SNDR of an ideal 7-bit quantiser on the same record | 44.21 dB | 44.21 dB |
+| residual rms, largest residual | 0.344, 0.739 LSB | 0.306, 0.576 LSB |
+| fitted amplitude, offset | 60.93, +0.03 LSB | 60.82, +0.01 LSB |
+
+Milestone 1's converter read about 39.4 dB at tt and 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB on the same kind of record; no residual now exceeds 0.74 LSB. This is a transistor run outside CI and not the model's sndr_nyquist row, which stays unbuilt.
+
 The codes that miss by one LSB are single inputs within a few tenths of an LSB of a code edge (for example x = 121.45 reads 122 at every corner). The missed own rows are listed with their causes and attempts in `signoff/pending`, and doc/design_notes.md keeps each failure met on the way with its cause and fix. The crossings and the 30-seed mismatch run are in doc/crossings.md and doc/mismatch.md.
 
 ## Run times
