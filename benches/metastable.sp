@@ -39,6 +39,7 @@ let vdd_end = vector(steps)
 let half_ref = @vvref[dc]/2
 let lsb_side = @vvref[dc]/128
 let conversion_time = 33.333n
+let upper = 0
 let middle = 0
 let inp = half_ref + middle*lsb_side
 let inn = half_ref - middle*lsb_side
@@ -90,6 +91,7 @@ dowhile searching gt 0
 
   * DREG2 EDGE FROM THE FIRST SEARCH
   if step eq first_steps
+    let upper = (low + high)/2
     let set_below = high - 0.06
     let k = 0
     dowhile k lt first_steps
@@ -132,25 +134,7 @@ end
 delete all
 destroy $curplot
 let used = step
-let threshold = 0
-let k = 0
-let upper_low = -1
-let upper_high = 1
-dowhile k lt used
-  if search[k] eq 1
-    if q1_end[k] gt vdd_end[k]/2
-      if tried[k] lt upper_high
-        let upper_high = tried[k]
-      end
-    else
-      if tried[k] gt upper_low
-        let upper_low = tried[k]
-      end
-    end
-  end
-  let k = k + 1
-end
-let threshold = ((upper_low + upper_high)/2 + (low + high)/2)/2
+let threshold = (upper + (low + high)/2)/2
 
 * CONVERSIONS
 * Two conversions a run, and the first is discarded.

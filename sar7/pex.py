@@ -78,6 +78,7 @@ def rewrite(extracted, schematic_ports, name="sigdac_array", names=None):
         extra = sorted(set(ports) - set(schematic_ports))
         raise NetlistError(f"ports differ from the schematic: missing {missing}, extra {extra}")
 
+    names = names or {}
     lines = [HEADER, f".subckt {name} {' '.join(schematic_ports)}\n"]
     devices = 0
     for line in body.group(3).splitlines():
@@ -87,7 +88,6 @@ def rewrite(extracted, schematic_ports, name="sigdac_array", names=None):
         if line[0] not in "XxCc":
             raise NetlistError(f"unexpected element: {line}")
         tokens = line.split()
-        names = names or {}
         lines.append(" ".join(token if "=" in token else names.get(token, node(token)) for token in tokens) + "\n")
         devices += line[0] in "Xx"
     if devices == 0:

@@ -70,7 +70,7 @@ Figures from the full `signoff run signoff/sar7.toml` of this revision in the pr
 
 `signoff run signoff/sigdac.toml` passes on the drawn array: DRC clean in KLayout and Magic, LVS match, and group weights within 0.036 LSB of their units at tt, 0.031 at ss_cold and 0.043 at ff_hot on the extraction (doc/layout_notes.md). The planted faults are caught: a unit wired to the wrong group by LVS, and the boot capacitor's pfet on the wrong phase by the isolation-switch resistance row.
 
-A transistor sine record, `make -j8 sine` on the final cells (128 coherent samples of a -0.5 dBFS sine in bin 63 of 128, 14.77 MHz, sixteen chunks of eight conversions, SIG-DAC array extracted), reads:
+A transistor sine record, `make -j8 sine` on the final cells (128 coherent samples of a -0.5 dBFS sine in bin 63 of 128, 14.77 MHz, sixteen chunks of eight conversions, schematic with the SIG-DAC array extracted), reads:
 
 | Figure | tt | ss_cold |
 |---|---|---|

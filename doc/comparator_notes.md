@@ -428,7 +428,7 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
       ss_cold, P4 offsets 0.4 to 3.2 mV worse on the two samples); taking it needs the 30-sample
       run. The kick left at the peak is the top-plate difference, which belongs to the REF-DAC
       and SIG-DAC.
-    - *Paired run of the 6/0.15 tail:* `comparator_offset --corner tt` over the same ten
+    - *Paired run of the 6/0.15 tail:* `comparator_offset --corner tt` (schematic) over the same ten
       mismatch samples (1 to 10) with the 24/0.15 and the 6/0.15 tail put the spread of
       CMP_HIGH's P4 offset at 5.72 and 6.54 mV, CMP_LOW's at 3.37 and 3.49 mV and CMP_MID's at
       3.20 and 3.96 mV, with single samples moving by up to 3.5 mV. The smaller tail would push

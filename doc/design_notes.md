@@ -116,11 +116,23 @@ The bootstrapped switch's unboosted lead of 1.2 to 1.8 ns, which the sampling us
 The full `signoff run signoff/sar7.toml` of the milestone 2 circuit took 401 CPU minutes on 8 cores, against a budget of 180 for the whole of CI. Four causes were found with ngspice's `rusage` on copies of the run decks.
 
 - Set-up. SKY130's MOS subcircuits hold every W and L bin, and ngspice expanded them for every instance at a cost that grew with the square of the device count: about 50 s of each converter run went to subcircuit expansion (a test deck of 1000 nfets took 18 s, one of 100 took 0.5 s). ngspice's HSPICE mode keeps only the bins in use and cut this to about 7 s. `dac_ratio` and `cm_check` at tt printed the same figures to every digit.
-- Operating point. The series MIM nodes of the REF offset trim have no DC path, so gmin and source stepping failed and every run started from a transient operating point (4 s a run in the offset bench, longer at ss_cold). A 1e12 ohm shunt on every node lets gmin stepping converge in under a second. The shunt leaks 1 pA per volt, below the junction leakage at 125 C. cm_check at tt moved from 8.23 to 8.05 mV with the different starting state, and dc_codes32 chunk 3 at ss_cold read the same codes.
+- Operating point. The series MIM nodes of the REF offset trim have no DC path, so gmin and source stepping failed and every run started from a transient operating point (4 s a run in the offset bench, longer at ss_cold). A 1e12 ohm shunt on every node lets gmin stepping converge in under a second. The shunt leaks 1 pA per volt, below the junction leakage at 125 C. cm_check at tt (`signoff sim`, schematic with the array extracted) moved from 8.23 to 8.05 mV with the different starting state, and dc_codes32 chunk 3 at ss_cold read the same codes.
 - Extraction. Magic extracts every finger of the array's drivers and switches as its own device, 300 transistors where the schematic has 64. The converter benches now simulate an extraction of the flattened array with the parallel fingers merged (`make layout`), which has the same capacitances as signoff's own and a fifth fewer transistors in the converter; cm_check at tt read the same 8.05 mV.
 - metastable re-read its deck for each of its 21 runs. The bisection now runs as one transient, one conversion a step, and the second search runs only when the first leaves the DREG2 edge open: 6.8 CPU minutes at tt on a loaded machine, against 17.
 
 The time step stays at 50 ps. dc_codes32 chunk 3 at tt read the same codes with 25 ps and changed three codes with 100 ps, and a looser `trtol` of 12 (default 7) changed one code at ss_cold, so the default tolerances stay too.
+
+## A make target overwrote the sign-off run
+
+`make sampling` called `signoff sim` without `--out`, so it used build/signoff/sar7, the folder of `signoff run`, and emptied it first. Started beside a full sign-off run, it would have deleted that run's decks; the run was stopped and restarted.
+
+- Fix: `make sampling`, `make convert` and `make corners` now write to build/sampling, build/convert and build/corners, as the crossing, sine and mismatch targets already did.
+
+## Sampler bench lost its probes on the merged extraction
+
+`make sampling` at tt stopped with "no such vector xdut.xdac.bp_b2u": the merged extraction named every internal node after Magic's coordinates, so the B2 and A3 bottom plates that the bench reads were gone.
+
+- Fix: `sar7/pex.py` names each extracted net that one device pins down (a device of one model, gated by a port, from that net to another port) as the schematic does, which covers all 24 bottom plates. The connectivity is unchanged, and the bench then ran at both bins.
 
 ## SIG and REF common modes apart at the far-end P1 compares (open)
 
