@@ -112,14 +112,15 @@ let drive[4] = 0.00054
 * net input. At P3 and P4 it is read early in the regeneration, where it is
 * linear over +-10 mV. At P1 the kick moves the decision later, so it is read
 * later. The latch drain and the latch act after it, so with mismatch its
-* zero can lie several mV from the trip, and only the decisions bound the
-* offset.
+* zero can lie about a millivolt from the trip, and only the decisions bound
+* the offset. The nominal slopes are those read within 2 mV of the trips
+* over the 30 samples at tt.
 let drop = vector(5)*0 + 0.2
 let drop[0] = 0.6
 let drop[1] = 0.6
-let slope = vector(5)*0 + 6.7
-let slope[0] = 25
-let slope[1] = 25
+let slope = vector(5)*0 + 16
+let slope[0] = 40
+let slope[1] = 40
 
 let runs = 10
 let long_stop = 28.6n
@@ -301,11 +302,11 @@ dowhile set_number le 2
 
     * NEXT TRIAL
     * A secant through the last two trials (the nominal slope on the first)
-    * estimates the trip. Until the trip is bracketed, the trial steps a third
-    * of the way and 1 mV beyond the estimate, so that it lands on the far
+    * estimates the trip. Until the trip is bracketed, the trial steps 15 %
+    * of the way and 0.4 mV beyond the estimate, so that it lands on the far
     * side, and the step doubles with every trial that lands on the same side
     * as the one before. The latch drain acts after the imbalance is read, so
-    * the estimate can miss by several mV. Inside a bracket the estimate is
+    * the estimate can miss by a millivolt or more. Inside a bracket the estimate is
     * kept a sixth of the bracket, and at least 0.38 mV, from either bound, so
     * that a trial next to a bound can close the bracket at once. Brackets
     * narrower than 0.76 mV are halved.
@@ -325,7 +326,7 @@ dowhile set_number le 2
     let agrees = (estimate - net)*across gt 0
     let estimate = agrees*estimate + (1 - agrees)*net
 
-    let outside = estimate + across*(abs(estimate - net)/3 + 1)*2^stuck
+    let outside = estimate + across*(0.15*abs(estimate - net) + 0.4)*2^stuck
     let floor = start - range
     let ceiling = start + range
     let outside = outside*(outside gt floor) + floor*(outside le floor)
