@@ -33,7 +33,8 @@ xcmpl cmpp cmpn refn refp clkc low_p low_n vdd_pin 0 comparator
 xcmpd refp refn vcm vcm clkc dummy_p dummy_n vdd_pin 0 comparator
 
 * REGISTERS
-* four on every output, as in the converter, outputs unloaded
+* four on every output of the three deciding comparators, as in the
+* converter, outputs unloaded; the dummy's outputs carry nothing there either
 xrhp1 high_p en1 rstb qhp1 vdd_pin 0 dreg
 xrhp2 high_p en2 rstb qhp2 vdd_pin 0 dreg
 xrhp3 high_p en3 rstb qhp3 vdd_pin 0 dreg
@@ -58,8 +59,6 @@ xrln1 low_n en1 rstb qln1 vdd_pin 0 dreg
 xrln2 low_n en2 rstb qln2 vdd_pin 0 dreg
 xrln3 low_n en3 rstb qln3 vdd_pin 0 dreg
 xrln4 low_n en4 rstb qln4 vdd_pin 0 dreg
-xrdp dummy_p en1 rstb qdp vdd_pin 0 dreg
-xrdn dummy_n en1 rstb qdn vdd_pin 0 dreg
 
 * INPUTS
 * One differential input a conversion. Each changes just after track begins,
