@@ -17,9 +17,9 @@ vinn_src vinn_s 0 sin({vref/2} {-famp} {fin} 0 0 {phase})
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-* The run stops once the 17th residue has been read before its P1.
-.tran 50p {16*tconv + 10n} 0 50p
-.save v(p0) v(p1) v(vdd_pin) v(vref_src) v(vinp_s) v(vinn_s) v(xdut.cmpp) v(xdut.cmpn)
+* The run stops once the 17th residue has been read at its P1 compare.
+.tran 50p {16*tconv + 10.5n} 0 50p
+.save v(p0) v(xdut.clkc) v(vdd_pin) v(vref_src) v(vinp_s) v(vinn_s) v(xdut.cmpp) v(xdut.cmpn)
 + v(xdut.smp) v(xdut.topp) v(xdut.topn)
 + v(xdut.xdac.bp_b2u) v(xdut.xdac.bp_a3u) v(xdut.xdac.bn_b2u) v(xdut.xdac.bn_a3u)
 
@@ -28,6 +28,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sampling.dat v(p0) v(p1) v(vdd_pin) v(vref_src) v(vinp_s) v(vinn_s) v(xdut.cmpp) v(xdut.cmpn) v(xdut.smp) v(xdut.topp) v(xdut.topn) v(xdut.xdac.bp_b2u) v(xdut.xdac.bp_a3u) v(xdut.xdac.bn_b2u) v(xdut.xdac.bn_a3u)
+wrdata sampling.dat v(p0) v(xdut.clkc) v(vdd_pin) v(vref_src) v(vinp_s) v(vinn_s) v(xdut.cmpp) v(xdut.cmpn) v(xdut.smp) v(xdut.topp) v(xdut.topn) v(xdut.xdac.bp_b2u) v(xdut.xdac.bp_a3u) v(xdut.xdac.bn_b2u) v(xdut.xdac.bn_a3u)
 .endc
 .end

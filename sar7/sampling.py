@@ -9,7 +9,7 @@ from sar7.codes import RunFileError, read_wrdata
 
 CODE_STEPS = 128
 EDGE_LEVEL = 0.5
-READ_BEFORE_P1 = 0.1e-9
+READ_LEVEL = 0.1  # the residue is read as CLKC starts to rise, before the tails draw their kick
 DRIFT_SPAN = 0.2e-9
 LAG_LEAD = 0.3e-9  # lags are read this long before SMP falls, while every switch is still fully on
 LAG_MIN_SLOPE = 1.0  # LSB/ns, below which a lag is a small offset divided by a small slope
@@ -21,7 +21,7 @@ STEEP_SHARE = 0.5  # lags are taken only where the slope is at least this share 
 
 TIME = "time"
 P0 = "v(p0)"
-P1 = "v(p1)"
+CLOCK = "v(xdut.clkc)"
 SUPPLY = "v(vdd_pin)"
 REFERENCE = "v(vref_src)"
 SOURCES = {"p": "v(vinp_s)", "n": "v(vinn_s)"}
@@ -35,7 +35,7 @@ HELD_PLATES = {
     "n": {"v(xdut.xdac.bn_b2u)": 6, "v(xdut.xdac.bn_a3u)": 4},
 }
 
-COLUMNS = ((TIME, P0, P1, SUPPLY, REFERENCE, SAMPLE_CONTROL) + tuple(SOURCES.values()) + tuple(BUSES.values())
+COLUMNS = ((TIME, P0, CLOCK, SUPPLY, REFERENCE, SAMPLE_CONTROL) + tuple(SOURCES.values()) + tuple(BUSES.values())
            + tuple(TOPS.values()) + tuple(name for side in HELD_PLATES.values() for name in side))
 
 
@@ -150,9 +150,9 @@ def measure(columns, conversions):
     # Instants
     level = EDGE_LEVEL * vdd
     falls = crossings(time, columns[P0], level, rising=False)
-    p1_rises = crossings(time, columns[P1], level, rising=True)
+    clock_rises = crossings(time, columns[CLOCK], READ_LEVEL * vdd, rising=True)
     smp_falls = crossings(time, columns[SAMPLE_CONTROL], level, rising=False)
-    reads = pair_edges(falls, p1_rises, conversions, "P1 rising") - READ_BEFORE_P1
+    reads = pair_edges(falls, clock_rises, conversions, "CLKC rising")
     switch_offs = pair_edges(falls, smp_falls, conversions, "SMP falling")
 
     # The first conversion after start is discarded.

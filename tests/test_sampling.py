@@ -21,6 +21,8 @@ FREQUENCY = 480 / 1024 / PERIOD
 P0_FALL = 7.33e-9
 P1_RISE = 9.33e-9
 P1_FALL = 12.33e-9
+CLKC_RISE = P1_RISE + 0.2e-9
+READ = CLKC_RISE - 0.4 * EDGE  # CLKC at 10 % of VDD
 SMP_DELAY = 0.3e-9
 
 
@@ -38,7 +40,7 @@ def source(time, frequency=FREQUENCY):
 
 def record(delay=0.2e-9, gain=0.86, offset=0.0, errors=None, conversions=17, top_lag=0.5e-9, plate_lag=0.1e-9,
            window=(P0_FALL + 0.5e-9, P1_RISE + 0.5e-9), frequency=FREQUENCY, drift=0.0):
-    """Converter record whose residue before P1 is offset + gain * input(P0 fall + delay) + errors.
+    """Converter record whose residue at the P1 compare is offset + gain * input(P0 fall + delay) + errors.
 
     With drift (V/s), the residue still moves at that rate through the window.
     """
@@ -52,7 +54,7 @@ def record(delay=0.2e-9, gain=0.86, offset=0.0, errors=None, conversions=17, top
     held = offset + gain * source(index * PERIOD + P0_FALL + delay, frequency)
     held += np.array([errors.get(k, 0.0) for k in index])
     phase = np.mod(time, PERIOD)
-    held += drift * (phase - (P1_RISE - 0.1e-9))
+    held += drift * (phase - READ)
     bus = np.where((phase > window[0]) & (phase < window[1]), held, 0.3)
 
     top = source(time - top_lag, frequency)
@@ -61,7 +63,7 @@ def record(delay=0.2e-9, gain=0.86, offset=0.0, errors=None, conversions=17, top
     return {
         "time": time,
         "v(p0)": p0,
-        "v(p1)": pulse(time, P1_RISE, P1_FALL),
+        "v(xdut.clkc)": pulse(time, CLKC_RISE, P1_FALL),
         "v(vdd_pin)": np.full_like(time, VDD),
         "v(vref_src)": np.full_like(time, VREF),
         "v(xdut.smp)": pulse(time, -1e-9 + SMP_DELAY, P0_FALL + SMP_DELAY),
@@ -122,11 +124,13 @@ def test_first_conversion_is_discarded():
     assert figures["sampling_error_lsb"] < 0.005
 
 
-def test_reads_just_before_p1():
-    figures = measure(record(gain=0.86, window=(P1_RISE - 0.3e-9, P1_RISE + 0.05e-9)))
+def test_reads_as_clkc_rises():
+    figures = measure(record(gain=0.86, window=(READ - 0.3e-9, READ + 0.02e-9)))
     assert figures["sampling_gain"] == pytest.approx(0.86, abs=1e-4)
     with pytest.raises(RunFileError):
-        measure(record(gain=0.86, window=(P1_RISE - 0.3e-9, P1_RISE - 0.15e-9)))
+        measure(record(gain=0.86, window=(READ - 0.3e-9, READ - 0.05e-9)))
+    with pytest.raises(RunFileError):
+        measure(record(gain=0.86, window=(READ + 0.05e-9, READ + 0.3e-9)))
 
 
 def test_input_slope():
@@ -187,10 +191,10 @@ def test_short_run_fails():
         measure(record(conversions=12))
 
 
-def test_missing_p1_fails():
+def test_missing_clkc_fails():
     columns = record()
-    columns["v(p1)"] = np.where(columns["time"] > 10 * PERIOD, 0.0, columns["v(p1)"])
-    with pytest.raises(RunFileError, match="conversion 10: no P1 rising edge"):
+    columns["v(xdut.clkc)"] = np.where(columns["time"] > 10 * PERIOD, 0.0, columns["v(xdut.clkc)"])
+    with pytest.raises(RunFileError, match="conversion 10: no CLKC rising edge"):
         measure(columns)
 
 

@@ -134,6 +134,12 @@ The time step stays at 50 ps. dc_codes32 chunk 3 at tt read the same codes with 
 
 - Fix: `sar7/pex.py` names each extracted net that one device pins down (a device of one model, gated by a port, from that net to another port) as the schematic does, which covers all 24 bottom plates. The connectivity is unchanged, and the bench then ran at both bins.
 
+## Sampler read before the compare
+
+`make sampling` at ss_cold read a sampling gain of 0.585, 4.0 LSB of error and a residue moving at 244 LSB/ns, at both bins. The script read the buses 0.1 ns before P1 crossed half supply, and at ss_cold the SIG isolation switches only close about 0.3 ns before that edge, so the read caught the buses halfway up.
+
+- Fix: `sar7/sampling.py` reads the residue where CLKC first rises through 10 % of VDD, the start of the P1 compare, as `dac_ratio` does since "Ratios read before the compare at ss_cold". ss_cold then reads 0.18 and 0.21 LSB (doc/sampling_notes.md).
+
 ## SIG and REF common modes apart at the far-end P1 compares (open)
 
 cm_check reads 8.2 mV at tt, 9.0 at ss_cold and 8.3 at ff_hot against the 3 mV row (`signoff sim`, schematic, with the 2 um decap fingers, against 8.23, 9.03 and 8.34 before them). With B2 and A3 at their start levels before P1 (see "B2 and A3 still moving at the P1 compare", a change that was not kept) it read 7.3 mV at tt and 8.0 at ff_hot, both at the x = 3.6 P1 edge, and 3.6 mV at ss_cold at the P3 edge of x = 124.4. A copy of the bench that also writes the top plates, VCM, the B2/A3 bottom plates and the currents through each isolation and reset switch splits the worst edge into the difference of the top plates 250 ps before the CLKC crossing, how far each side's top plates moved in the next 230 ps, and the difference of the drops across the isolation switches at the read point (mV):

@@ -8,7 +8,7 @@ If the held bottom plates and the top plate trail the input by different times, 
 
 ## Testbench
 
-`benches/sampler_dynamic.sp` drives the whole converter (sar7 with benches/sar7_harness.inc) with a -0.5 dBFS sine, 0.944 VREF/2 a side in antiphase about VREF/2, through 50 ohm a side. It runs 17 conversions and stops just after the last P1 rises. The deck parameter `bin` sets the frequency as bin/1024 of 30 MS/s.
+`benches/sampler_dynamic.sp` drives the whole converter (sar7 with benches/sar7_harness.inc) with a -0.5 dBFS sine, 0.944 VREF/2 a side in antiphase about VREF/2, through 50 ohm a side. It runs 17 conversions and stops just after the last P1 compare. The deck parameter `bin` sets the frequency as bin/1024 of 30 MS/s.
 
 | bin | Frequency | Steepest slope | Phase step a conversion |
 |---|---|---|---|
@@ -17,7 +17,7 @@ If the held bottom plates and the top plate trail the input by different times, 
 
 We do not use bin 509, the model's SNDR tone. Its samples advance by 178.9 degrees a conversion, so 16 samples drift by only 17 degrees and sit in two narrow bands of level. Bin 480 advances by 180 degrees less 11.25 each conversion, so the 16 kept samples land on 16 different points of an 11.25 degree grid that covers the whole cycle, with a slope within 6 % of the 509 tone. The start phase puts conversion 1 on the negative peak. Both bins then sample the same 16 levels, and the slow run serves as the static reference for the fast one, level by level.
 
-The post script `python3 -m sar7.sampling --data sampling.dat` reads the residue v(xdut.cmpp) - v(xdut.cmpn) 0.1 ns before P1 crosses VDD/2. It compares it with the source differential v(vinp_s) - v(vinn_s) at the P0 falling edge (VDD/2 at the pin) plus a fixed delay, and fits gain, offset and delay over conversions 1 to 16. The delay is searched on a 1 ps grid over +/-3 ns, then on a 0.01 ps grid. It prints one row a sample (input, slope, error and drift) and these figures:
+The post script `python3 -m sar7.sampling --data sampling.dat` reads the residue v(xdut.cmpp) - v(xdut.cmpn) where CLKC first rises through 10 % of VDD after P0 falls, the instant at which the comparators start their P1 compare and before their tails draw any kick. It compares it with the source differential v(vinp_s) - v(vinn_s) at the P0 falling edge (VDD/2 at the pin) plus a fixed delay, and fits gain, offset and delay over conversions 1 to 16. The delay is searched on a 1 ps grid over +/-3 ns, then on a 0.01 ps grid. It prints one row a sample (input, slope, error and drift) and these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -33,7 +33,7 @@ The post script `python3 -m sar7.sampling --data sampling.dat` reads the residue
 
 The lags are read 0.3 ns before SMP falls, while every switch is fully on, on both sides and only on samples whose slope is at least half the steepest. They are printed only when the steepest slope is 1 LSB/ns or more, because at the slow bin they are small offsets divided by small slopes.
 
-The script fails when a column is missing, the file is garbled, the run does not hold 17 P0 falling edges, a conversion has no P1 rising or SMP falling edge, the fitted delay sits on the edge of its search, or the gain is negative (crossed buses). The tests in tests/test_sampling.py run it on synthetic records with known delay, gain, offset, errors, lags and drift.
+The script fails when a column is missing, the file is garbled, the run does not hold 17 P0 falling edges, a conversion has no CLKC rising or SMP falling edge, the fitted delay sits on the edge of its search, or the gain is negative (crossed buses). The tests in tests/test_sampling.py run it on synthetic records with known delay, gain, offset, errors, lags and drift.
 
 To run both bins at one corner, use `make sampling CORNER=tt`, or `signoff sim signoff/sar7.toml sampler_dynamic --corner tt` and the same with `--at bin=32`. No row of the specification or of our own reads these figures.
 
@@ -59,21 +59,22 @@ At both corners the near-Nyquist error is no larger than the slow one, and the r
 
 ## Results on the milestone 2 cells
 
-`make sampling` at tt on the final cells of milestone 2 (bootstrapped isolation switches, mirrored REF side, SIG-DAC array from its merged extraction, everything else schematic); ss_cold was not run:
+`make sampling` at tt and ss_cold on the final cells of milestone 2 (bootstrapped isolation switches, mirrored REF side, SIG-DAC array from its merged extraction, everything else schematic), with the residue read as CLKC starts the P1 compare:
 
-| Figure | tt, bin 480 | tt, bin 32 |
-|---|---|---|
-| sampling_error_lsb | 0.168 | 0.156 |
-| sampling_error_rms_lsb | 0.099 | 0.098 |
-| sampling_delay_ps | 265 | 375 |
-| sampling_gain | 0.8304 | 0.8309 |
-| sampling_offset_lsb | 0.010 | -0.013 |
-| residue_drift_lsb_per_ns | 6.26 | 6.23 |
-| top_lag_ps_min / max | 297 / 335 | not printed |
-| plate_lag_ps_min / max | -113 / 21 | not printed |
+| Figure | tt, bin 480 | tt, bin 32 | ss_cold, bin 480 | ss_cold, bin 32 |
+|---|---|---|---|---|
+| sampling_error_lsb | 0.112 | 0.103 | 0.179 | 0.210 |
+| sampling_error_rms_lsb | 0.070 | 0.065 | 0.119 | 0.116 |
+| sampling_delay_ps | 266 | 357 | 424 | 119 |
+| sampling_gain | 0.8304 | 0.8309 | 0.9245 | 0.9259 |
+| sampling_offset_lsb | 0.014 | -0.007 | 0.025 | 0.091 |
+| residue_drift_lsb_per_ns | 0.91 | 0.91 | 80.8 | 80.9 |
+| top_lag_ps_min / max | 297 / 335 | not printed | 336 / 416 | not printed |
+| plate_lag_ps_min / max | -113 / 21 | not printed | -311 / 638 | not printed |
 
-- The near-Nyquist error is again no larger than the slow one, so the slope-dependent error stays small, and the top plates now trail the source by 297 to 335 ps against 372 to 443 ps before.
-- Both bins read about 0.16 LSB of static error, twice the milestone 1 figure, and the residue still moves by 6.2 LSB/ns at the read, 0.1 ns before P1, where it was settled before. The buses now reach the comparators through the bootstrapped isolation switches, which close as P1 begins (doc/design_notes.md, "Isolation switches late at ss_cold"), so the read catches them still settling. The comparators see the same settling at the P1 compare, which the net kick row also reads at ss_cold. Cycle 1's redundancy absorbs it, and the codes rows hold.
+- The near-Nyquist error is no larger than the slow one at either corner. Subtracting the slow run's error from the fast run's at the nearest level leaves at most 0.044 LSB at tt and 0.054 LSB at ss_cold, with levels up to 1.6 and 2.3 LSB apart, so the slope-dependent error stays small.
+- At ss_cold the residue at the compare is 11 % larger than at tt (gain 0.925 against 0.830) and still falls at up to 81 LSB/ns. The SIG isolation switches close only about 0.3 ns before P1 crosses half supply, the buses overshoot the top plates by about 1 % 0.2 ns later, and the top plates themselves fall by about 20 % over the next nanosecond as B2 and A3 finish moving (doc/design_notes.md, "B2 and A3 still moving at the P1 compare (open)"). The P1 compare at ss_cold therefore sees the residue scaled by about 1.11, which cycle 1's redundancy absorbs (codes_corners holds at ss_cold), and which the model must carry as a P1 gain at that corner.
+- An earlier version of the script read the residue 0.1 ns before P1 crossed half supply. At ss_cold that instant falls while the isolation switches are still closing, so it read a gain of 0.585, 4 LSB of error and 244 LSB/ns of drift, none of which the comparators see (doc/design_notes.md, "Sampler read before the compare").
 
 ## Mechanisms
 
