@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - M10
      - Milestone 1's CI was near its 30 minute aim before extraction, kicks, mismatch and faults were added.
      - Breaks the CI aim
-     - A CPU budget for every bench in the README, a shorter offset search, faults on benches of a minute or less. ngspice's HSPICE mode for the kit's binned models, a node shunt so that the operating point converges, the array's extraction with parallel fingers merged, and a metastable search in one transient.
+     - A CPU budget for every bench in the README, a shorter offset search, faults on benches of a minute or less. ngspice's HSPICE mode for the kit's binned models, a node shunt and an iteration limit of 400 so that the operating point converges without gmin stepping, the array's extraction with parallel fingers merged, a metastable search in one transient, and offset trials steered by slopes read at the trips.
      - The clean-clone CI time recorded in the README
    * - M11
      - A near-Nyquist sine read about 39.4 dB at tt with sub-LSB errors mirrored about mid-scale, and about 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB.
