@@ -15,7 +15,7 @@ xbsn vinn topn smp vdd_pin 0 bootstrap_switch
 xdac topp topn vinp vinn smp smpb 0 g_p_a1l 0 g_p_b1l 0 g_p_a2l pu_p_b2u pd_p_b2u pu_p_b2l
 + pd_p_b2l pu_p_a3u pd_p_a3u pu_p_a3l pd_p_a3l 0 g_p_b3l 0 g_n_a1l 0 g_n_b1l 0 g_n_a2l pu_n_b2u
 + pd_n_b2u pu_n_b2l pd_n_b2l pu_n_a3u pd_n_a3u pu_n_a3l pd_n_a3l 0 g_n_b3l vref_pin vdd_pin 0 sigdac_array
-xdlog 0 0 0 0 0 0 0 0 0 0 0 0 iso isob g_p_a1l g_p_b1l g_p_a2l pu_p_b2u pd_p_b2u
+xdlog 0 0 0 0 0 0 0 0 0 0 0 0 drv drvb g_p_a1l g_p_b1l g_p_a2l pu_p_b2u pd_p_b2u
 + pu_p_b2l pd_p_b2l pu_p_a3u pd_p_a3u pu_p_a3l pd_p_a3l g_p_b3l g_n_a1l g_n_b1l g_n_a2l pu_n_b2u
 + pd_n_b2u pu_n_b2l pd_n_b2l pu_n_a3u pd_n_a3u pu_n_a3l pd_n_a3l g_n_b3l vdd_pin 0 sigdac_logic
 xiso topp topn cmpp cmpn vcm iso rst rstb vdd_pin 0 cmp_isolation
