@@ -40,13 +40,12 @@ xbiso iso_n ISO VDD VSS pl_inv x=8
 xbisob iso_pre ISOB VDD VSS pl_inv x=8
 
 * DRIVER ENABLE
-* The B2/A3 drivers follow ISO by two gates. Their logic is one gate from the
-* driver, where the isolation switches take a few gates inside, so without
-* this the drivers would be the first to close after the sampling switches
-* open, inside 100 ps at ff_hot.
-xdrv1 ISO drv_n VDD VSS pl_inv x=2
-xdrv2 drv_n DRV VDD VSS pl_inv x=4
-xdrv3 DRV DRVB VDD VSS pl_inv x=4
+* The B2/A3 drivers start from iso_pre, in step with ISO, so that they reach
+* their start levels before the P1 compare at ss_cold. The tap on iso_pre is
+* small because a heavier one delays the REF steps and moves the P4 threshold.
+xdrv1 iso_pre drv_n VDD VSS pl_inv x=2
+xdrv2 drv_n DRV VDD VSS pl_inv x=16
+xdrv3 DRV DRVB VDD VSS pl_inv x=8
 
 * REF-DAC STEPS
 * Each group steps back when its phase ends. A set-only register remembers
