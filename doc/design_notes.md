@@ -140,6 +140,12 @@ The time step stays at 50 ps. dc_codes32 chunk 3 at tt read the same codes with 
 
 - Fix: `sar7/sampling.py` reads the residue where CLKC first rises through 10 % of VDD, the start of the P1 compare, as `dac_ratio` does since "Ratios read before the compare at ss_cold". ss_cold then reads 0.18 and 0.21 LSB (doc/sampling_notes.md).
 
+## Kick bench drove the SIG-DAC logic from ISO
+
+`comparator_kick` wired ISO and ISOB to the DRV and DRVB inputs of `sigdac_logic`, where the converter takes DRV and DRVB from the phase logic, two gates after ISO. The B2/A3 drivers then started two gates early in the bench, and ISO carried their gate logic as an extra load. With the converter's wiring the bench read, at ss_cold, a calibration gain of 0.931 (0.615 before), one wrong decision (CMP_HIGH at +0.96 V_u beyond its P1 threshold, the residue still falling as B2 and A3 settle) and a net kick of 81.2 mV at the +15.8 V_u case.
+
+- Fix: the bench takes DRV and DRVB. The dummy comparator's outputs, which carried two registers in the bench and nothing in the converter, are unloaded. The wrong decision was removed in the circuit by starting DRV from iso_pre ("B2 and A3 still moving at the P1 compare").
+
 ## SIG and REF common modes apart at the far-end P1 compares (open)
 
 cm_check reads 8.2 mV at tt, 9.0 at ss_cold and 8.3 at ff_hot against the 3 mV row (`signoff sim`, schematic, with the 2 um decap fingers, against 8.23, 9.03 and 8.34 before them). With B2 and A3 at their start levels before P1 (see "B2 and A3 still moving at the P1 compare", a change that was not kept) it read 7.3 mV at tt and 8.0 at ff_hot, both at the x = 3.6 P1 edge, and 3.6 mV at ss_cold at the P3 edge of x = 124.4. A copy of the bench that also writes the top plates, VCM, the B2/A3 bottom plates and the currents through each isolation and reset switch splits the worst edge into the difference of the top plates 250 ps before the CLKC crossing, how far each side's top plates moved in the next 230 ps, and the difference of the drops across the isolation switches at the read point (mV):
@@ -179,7 +185,7 @@ Attempts, each in a scratch copy of the bench (worst edge, schematic):
 - A second isolation switch doubles the boost charge drawn from the top plates, lowers VCM further, and leaves the buses 44 mV from their top plates at the far-end P1 edges at ss_cold.
 - What is left needs changes outside these blocks: less kick at the conducting SIG gate, a VCM whose loaded level does not depend on the recent conversions, and a VREF that has recovered from the B2/A3 hand-over draw by the P1 compare.
 
-## B2 and A3 still moving at the P1 compare (open)
+## B2 and A3 still moving at the P1 compare
 
 At ss_cold the B2 and A3 bottom plates were far from their start levels when CLKC rose for P1, which put about 6 mV into the common_mode row and used up part of cycle 1's redundancy. We ran copies of cm_check that also write the eight B2/A3 bottom plates, their pull-up and pull-down gates, DRV, DRVB, ISO and VREF (schematic, SIG-DAC array extracted). Times are taken against the P1 CLKC crossing, at mid-scale (x = 64.3) and at the far ends (x = 3.6 and 124.4, halves with more than 0.3 V to move). A half counts as settled once it is within 1 % of its step of its level at the compare (VREF or ground), and within 3 mV if it starts less than 0.3 V away.
 
@@ -205,6 +211,10 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 - `comparator_kick` at tt reads a net kick of 13.4 mV against 27.0 mV on the base cells (a hand-run copy of the bench), but not because the kick fell. The P1 decision of CMP_HIGH that set the old figure now sits 17.18 V_u beyond its threshold instead of 16.58, outside the bench's 17 V_u window, and its own kick is 25.0 mV against 27.0. The row should not be read as met on this run.
 - `comparator_kick` at ss_cold reads a net kick of 97.9 mV, against 40.8 mV on the base cells (hand-run copy). The bench calibrates its cases from the residue at the first P1 edge, and its gain there fell from 0.79 to 0.63 (0.84 at tt on both), so the case meant for +16 V_u sits at +8.9 V_u, where the kick is larger. The decision time reads 1.037 ns (1.034 before), and at ff_hot the bench reads 16.1 mV. A 9.8 ns copy of the calibration run shows the first conversion after the operating point: ISO reaches half supply at 9.01 ns against 8.83 ns on the base cells, after DRV (8.68 ns), so the SIG buses read 387 mV against 470 mV on the top plates at the calibration edge. In the later conversions of cm_check, ISO moves by only 12 ps. Why the first hand-over is slower is not yet traced, and it is open.
 - Not kept. On the merged cells, with the kick bench calibrating on conversion 1, `comparator_kick` at ss_cold still read a calibration gain of 0.615 (0.831 at tt) and a net kick of 132.6 mV at the +11.7 V_u case, against 34.9 mV before the change. The same run with the old DRV timing and the new drivers read 131.8 mV and a cm_check of 41.0 mV at ss_cold, so the larger drivers are what slow the P1 settling of the buses behind the isolation switches at ss_cold, and the DRV timing is what brings the common mode in. Together with the power cost on a locked row already over its limit, the converter keeps the 3 and 0.2 um drivers and the old DRV, and the settling of B2 and A3 at ss_cold stays open.
+
+- The first hand-over was not slower in the converter. The kick bench fed ISO and ISOB to the SIG-DAC gate logic where the converter feeds DRV and DRVB ("Kick bench drove the SIG-DAC logic from ISO"), so in that bench the larger drivers loaded ISO itself and the DRV timing never reached them. The rejection above rests on that bench and on the power cost.
+- Kept: DRV from a 2-fold tap on iso_pre through a 16-fold inverter, DRVB after DRV, with the 3 and 0.2 um drivers (no change to the array or its layout). On the corrected kick bench (`signoff sim`, SIG-DAC array extracted): cm_check reads 7.87, 3.93 and 7.93 mV at tt, ss_cold and ff_hot (8.25, 9.71 and 7.99 before), comparator_kick reads no wrong decision at any corner with net kicks of 27.4, 33.5 and 31.6 mV (27.9, 81.2 with one wrong decision, and 32.0 before), power at tt 1.122 mW (1.117), hand-over 194 ps at ff_hot and 342 ps at ss_cold, and dc_codes32 at ss_cold at most 1 LSB.
+- The P4 threshold moves up with the earlier drivers, most at tt: +1.72 % at tt, +2.17 at ss_cold and -2.22 at ff_hot, and -0.68 to +3.83 % over the 10 CI samples (+0.84, +1.59, -2.93 and -1.31 to +2.89 % before, with the same offset stack). The corner spread and the mismatch spread about tt then no longer fit in +-3 % together, and the offset stack is set to keep the corner row (see "REF offset stack re-centred").
 
 ## REF top plates held through an always-on NMOS (not kept)
 
