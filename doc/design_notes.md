@@ -138,7 +138,7 @@ The time step stays at 50 ps. dc_codes32 chunk 3 at tt read the same codes with 
 
 `make sampling` at ss_cold read a sampling gain of 0.585, 4.0 LSB of error and a residue moving at 244 LSB/ns, at both bins. The script read the buses 0.1 ns before P1 crossed half supply, and at ss_cold the SIG isolation switches only close about 0.3 ns before that edge, so the read caught the buses halfway up.
 
-- Fix: `sar7/sampling.py` reads the residue where CLKC first rises through 10 % of VDD, the start of the P1 compare, as `dac_ratio` does since "Ratios read before the compare at ss_cold". ss_cold then reads 0.18 and 0.21 LSB (doc/sampling_notes.md).
+- Fix: `sar7/sampling.py` reads the residue where CLKC first rises through 10 % of VDD, the start of the P1 compare, as `dac_ratio` does since "Ratios read before the compare at ss_cold". With the read at the compare, ss_cold reads 0.24 and 0.29 LSB on the final cells (doc/sampling_notes.md).
 
 ## Kick bench drove the SIG-DAC logic from ISO
 

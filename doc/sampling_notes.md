@@ -59,21 +59,21 @@ At both corners the near-Nyquist error is no larger than the slow one, and the r
 
 ## Results on the milestone 2 cells
 
-`make sampling` at tt and ss_cold on the final cells of milestone 2 (bootstrapped isolation switches, mirrored REF side, SIG-DAC array from its merged extraction, everything else schematic), with the residue read as CLKC starts the P1 compare:
+`make sampling` at tt and ss_cold on the final cells of milestone 2 (bootstrapped isolation switches, mirrored REF side, DRV from iso_pre, SIG-DAC array from its merged extraction, everything else schematic), with the residue read as CLKC starts the P1 compare:
 
 | Figure | tt, bin 480 | tt, bin 32 | ss_cold, bin 480 | ss_cold, bin 32 |
 |---|---|---|---|---|
-| sampling_error_lsb | 0.112 | 0.103 | 0.179 | 0.210 |
-| sampling_error_rms_lsb | 0.070 | 0.065 | 0.119 | 0.116 |
-| sampling_delay_ps | 266 | 357 | 424 | 119 |
-| sampling_gain | 0.8304 | 0.8309 | 0.9245 | 0.9259 |
-| sampling_offset_lsb | 0.014 | -0.007 | 0.025 | 0.091 |
-| residue_drift_lsb_per_ns | 0.91 | 0.91 | 80.8 | 80.9 |
-| top_lag_ps_min / max | 297 / 335 | not printed | 336 / 416 | not printed |
-| plate_lag_ps_min / max | -113 / 21 | not printed | -311 / 638 | not printed |
+| sampling_error_lsb | 0.115 | 0.101 | 0.236 | 0.294 |
+| sampling_error_rms_lsb | 0.071 | 0.066 | 0.133 | 0.135 |
+| sampling_delay_ps | 266 | 357 | 440 | 422 |
+| sampling_gain | 0.8301 | 0.8306 | 0.8472 | 0.8484 |
+| sampling_offset_lsb | 0.013 | -0.007 | 0.014 | 0.004 |
+| residue_drift_lsb_per_ns | 1.3 | 1.3 | 81.9 | 82.0 |
+| top_lag_ps_min / max | 297 / 336 | not printed | 336 / 416 | not printed |
+| plate_lag_ps_min / max | -113 / 21 | not printed | -304 / 630 | not printed |
 
-- The near-Nyquist error is no larger than the slow one at either corner. Subtracting the slow run's error from the fast run's at the nearest level leaves at most 0.044 LSB at tt and 0.054 LSB at ss_cold, with levels up to 1.6 and 2.3 LSB apart, so the slope-dependent error stays small.
-- At ss_cold the residue at the compare is 11 % larger than at tt (gain 0.925 against 0.830) and still falls at up to 81 LSB/ns. The SIG isolation switches close only about 0.3 ns before P1 crosses half supply, the buses overshoot the top plates by about 1 % 0.2 ns later, and the top plates themselves fall by about 20 % over the next nanosecond as B2 and A3 finish moving (doc/design_notes.md, "B2 and A3 still moving at the P1 compare (open)"). The P1 compare at ss_cold therefore sees the residue scaled by about 1.11, which cycle 1's redundancy absorbs (codes_corners holds at ss_cold), and which the model must carry as a P1 gain at that corner.
+- The near-Nyquist error is no larger than the slow one at either corner. Subtracting the slow run's error from the fast run's at the nearest level leaves at most 0.041 LSB at tt and 0.083 LSB at ss_cold, with levels up to 1.6 and 2.5 LSB apart, so the slope-dependent error stays small.
+- At ss_cold the SIG isolation switches close only about 0.3 ns before P1 crosses half supply, so the 0.2 ns window of the drift figure still holds the end of the buses' climb (82 LSB/ns). The gain at the compare is 2 % above that at tt. Before DRV was taken from iso_pre, B2 and A3 were still moving at the compare and the gain read 0.925 at ss_cold, 11 % above tt (doc/design_notes.md, "B2 and A3 still moving at the P1 compare").
 - An earlier version of the script read the residue 0.1 ns before P1 crossed half supply. At ss_cold that instant falls while the isolation switches are still closing, so it read a gain of 0.585, 4 LSB of error and 244 LSB/ns of drift, none of which the comparators see (doc/design_notes.md, "Sampler read before the compare").
 
 ## Mechanisms
