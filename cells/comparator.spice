@@ -18,13 +18,18 @@ xm6 OB OA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * LATCH DRAIN
 * The input pairs alone carry too little current at ss_cold to pull the latch
 * through, so DA and DB are also pulled down once the integration is mostly
-* done. Two slow inverters on CLK set that delay, which tracks the corner.
+* done. Two inverters on CLK set that delay, which tracks the corner.
 * Their current mismatch lands on DA and DB unamplified, so the drain devices
 * are 2/0.6, four times the area of a 1/0.3 at its strength, and the second
-* delay inverter is four times wider to drive them at the same time.
-xdl1n clkd_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdl1p clkd_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdl2n clkd clkd_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* delay inverter is wide enough to drive them at the same time.
+* Only the turn-on edge is slow. A drain still on after CLK falls conducts
+* against the DA, DB and OA, OB resets, which drew 0.13 mW at tt when the
+* release took as long as the turn-on, so xdl1p and xdl2n are short.
+* 0.5/0.55 keeps the turn-on delay of the former 0.84/0.5 chain at every corner
+xdl1n clkd_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.55 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* short for a fast release
+xdl1p clkd_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdl2n clkd clkd_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdl2p clkd clkd_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdra DA clkd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrb DB clkd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
