@@ -392,7 +392,7 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
       (18.1 fC). The mirror of the REF side cancels these charges only at the trip itself.
     - *Also seen:* the channels take part of their charge from DA and DB, which rise from 1.78
       to 2.24 V before they fall. The four tails put 96 um of gate on CLKC, which then rises
-      from 10 to 90 % in about 0.3 ns.
+      from 10 to 90 % in 0.41 ns at tt and 0.63 ns at ss_cold (power bench).
     - *Effect on the P1 offsets:* at the trip the charges match, but the top plates do not, so
       the nominal P1 trips sit at +38.99 and -38.99 mV (`comparator_offset --corner tt
       --samples 0`, schematic), with +1.04 and -1.04 mV at P4 and +0.08 mV for CMP_MID.
@@ -503,7 +503,11 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   (failure 17).
 - **Noise:** the `.noise` estimate was removed with its deck, because it copied the old input
   stage. It must be redone for the new pairs.
-- **Power:** the four comparators draw 0.33 mW from VDD at tt in the power bench (debug deck
+- **Power:** the four comparators drew 0.33 mW from VDD at tt in the power bench (debug deck
   with an ammeter on each block's VDD), against 0.21 mW for milestone 1's cells. The delay
-  inverters of the latch drain switch slowly on 0.5 um channels, and their crowbar current is
-  the first suspect; this was not separated.
+  inverters' own crowbar current was small (0.052 mW for all four). The loss was the drain
+  itself, which stayed on for 0.55 ns after CLK fell and conducted against the DA, DB and OA,
+  OB resets. With the release devices of the delay chain at 0.15 um (xdl1p 0.84/0.15, xdl2n
+  1.68/0.15, and xdl1n 0.5/0.55 to keep the turn-on delay within 6 ps at every corner) the
+  release takes 170 ps and the cores draw 0.141 mW in place of 0.266 (power 1.117 to 0.980 mW
+  at tt). Six paired offset samples moved by at most 0.35 mV at P4 and 1.6 mV at P1.
