@@ -65,17 +65,17 @@ All figures are from the schematic, run with `signoff sim signoff/sar7.toml boot
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
-| On-resistance at 0.1 / 0.6 / 1.1 V (ohm) | 58.5 / 62.7 / 66.6 | 58.3 / 64.5 / 72.1 | 70.4 / 74.2 / 77.0 | 80 (isolation), 400 (sampling) |
-| Pedestal at 0.1 / 0.6 / 1.1 V (mV) | -5.99 / -5.97 / -5.55 | -4.31 / -4.31 / -4.23 | -7.89 / -7.67 / -6.97 | |
-| Pedestal spread (mV) | 0.45 | 0.08 | 0.92 | |
+| On-resistance at 0.1 / 0.6 / 1.1 V (ohm) | 58.4 / 62.6 / 66.6 | 58.2 / 64.5 / 72.0 | 70.3 / 74.1 / 76.9 | 80 (isolation), 400 (sampling) |
+| Pedestal at 0.1 / 0.6 / 1.1 V (mV) | -5.97 / -5.97 / -5.55 | -4.30 / -4.32 / -4.24 | -7.84 / -7.66 / -6.99 | |
+| Pedestal spread (mV) | 0.42 | 0.08 | 0.85 | |
 | Settling error after full-scale steps, down / up (mV) | -0.019 / -0.012 | -0.017 / -0.005 | -0.012 / -0.002 | |
-| Hold droop, held low / held high (mV) | 0.000 / -0.001 | 0.000 / 0.000 | -0.031 / -0.445 | 0.9 |
-| Turn-off at 0.1 / 0.6 / 1.1 V (ps) | 195 / 182 / 173 | 283 / 266 / 254 | 157 / 142 / 132 | about 250 at ss_cold |
-| Lead, SMP to boost (ps) | 1165 | 1750 | 940 | |
-| Largest stress, any device (share of VDD) | 1.070 | 1.084 | 1.105 | 1.0 |
-| Largest stress, xms (share of VDD) | 0.979 | 0.980 | 0.974 | |
-| Largest drain-source of xmdis (share of VDD) | 0.951 | 0.974 | 0.831 | |
-| Supply power, three cells (uW) | 69 | 53 | 113 | |
+| Hold droop, held low / held high (mV) | 0.000 / -0.001 | 0.000 / 0.000 | -0.035 / -0.447 | 0.9 |
+| Turn-off at 0.1 / 0.6 / 1.1 V (ps) | 202 / 187 / 175 | 286 / 266 / 251 | 169 / 151 / 137 | about 250 at ss_cold |
+| Lead, SMP to boost (ps) | 1162 | 1746 | 938 | |
+| Largest stress, any device (share of VDD) | 1.056 | 1.079 | 1.089 | 1.0 |
+| Largest stress, xms (share of VDD) | 0.980 | 0.981 | 0.975 | |
+| Largest drain-source of xmdis (share of VDD) | 0.927 | 0.975 | 0.815 | |
+| Supply power, three cells (uW) | 68 | 52 | 112 | |
 
 The held-high droop at ff_hot is the off current of the sampling switch towards the 0 V input and of the nfets that hold the bottom plates of xiso and xrst. The switch-alone near-Nyquist bench (sampler_nyquist) gave a largest residual of 0.51 mV at tt on the cell of milestone 2, a fitted delay of -212 ps and a gain of 0.9997. That bench was then removed, because the whole-sampler bench (`make sampling`) covers the same error with the converter's own neighbours.
 
@@ -92,7 +92,18 @@ Runs of `signoff sim signoff/sar7.toml BENCH --corner CORNER --samples 0` on the
 | common_mode (mV) | 3 | 8.43 | | | 8.2 at tt |
 | codes_corners, dc_codes32 chunk 3 (LSB) | 1.5 | | 1 | | 1 at ss_cold |
 
-The planted fault (tests/faults/boot_pfet_on_wrong_phase.patch, applied to a copy) still fails isolation_switch_resistance, with 99.3 ohm at tt. Nothing else was rerun: comparator_kick, comparator_offset, the other dc_codes chunks and corners, metastable, forced_nce and power.
+The planted fault (tests/faults/boot_pfet_on_wrong_phase.patch, applied to a copy) still fails isolation_switch_resistance, with 99.3 ohm at tt (99.2 ohm on attempt 25, plain ngspice run of the bench deck). Nothing else was rerun: comparator_kick, comparator_offset, the other dc_codes chunks and corners, metastable, forced_nce and power.
+
+The 4 um xcin of attempt 25 was run through the same converter benches, against attempt 23 in the same revision of the phase logic:
+
+| Row | tt | ss_cold | ff_hot | Attempt 23: tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| handover_gap (ps) | 204.8 | 318.3 | 190.2 | 212.5, 321.7, 193.6 |
+| sampled_gain (%) | 0.41 | 0.06 | 0.48 | 0.42, 0.06, 0.43 |
+| ref_ratio_p1 / p2 / p3 (%) | -1.29 / 0.05 / 1.71 | 0.81 / 0.69 / 1.23 | -1.81 / -0.13 / 0.46 | -1.30 / 0.04 / 1.68 at tt |
+| ref_ratio_p4 (%) | 1.35 | 2.45 | -2.27 | 1.22, 2.16, -2.44 |
+| common_mode (mV) | 8.38 | 9.65 | 7.99 | 8.25, 9.71, 7.99 |
+| power (mW) | 1.109 | | | 1.112 |
 
 ## Voltage stress
 
@@ -146,9 +157,11 @@ Each attempt names the cell it starts from. Figures are the stress figure of thi
 | 20 | 17 and the bstb load | 1.085 | 1.084 | 1.123 | -3.5 % | P4 +2.30 % at ss_cold | no |
 | 21 | the milestone 2 cell with xmlead on hold, xd2p 2 um and xd1c 1 x 3.2 um, nothing else | | | | -0.8 % | P4 +3.51 % at ss_cold | yes |
 | 22 | 21 and a 1 x 1 um load on bstb | 1.068 | | | -2.9 % | P4 +1.93 % at ss_cold | no, too close at ff_hot |
-| 23 | 21 and a 0.75 x 1 um load on bstb | 1.070 | 1.084 | 1.105 | -2.4 % | P4 +2.14 % at ss_cold and +1.43 % at tt | final cell |
+| 23 | 21 and a 0.75 x 1 um load on bstb | 1.070 | 1.084 | 1.105 | -2.4 % | P4 +2.14 % at ss_cold and +1.43 % at tt | yes |
+| 24 | 23 and the ckdis inverter at 4/2 um (was 6/3), for power | 1.063 | 1.084 | 1.090 | -2.2 % | converter 5.7 uW lower at tt; P4 +2.62 % at ss_cold and +1.51 % at tt | no, 0.38 % of P4 margin at ss_cold |
+| 25 | 23 and xcin 4 um (xcip stays 3 um), for power | 1.056 | 1.079 | 1.089 | -2.3 % | converter 2.7 uW lower at tt; P4 +2.45 % at ss_cold and +1.35 % at tt; handover 204.8 ps at tt | final cell |
 
-Attempt 23 is the final cell. It removes the main cause at every corner, and keeps ref_ratio_p4 within ±3 % with at least 0.56 % of margin, close to the 0.6 % that the milestone 2 cell had at ss_cold, although ff_hot gave up 1 % of its margin. The pairs that remain:
+Attempt 25 is the final cell. Attempt 23 removed the main cause at every corner, and kept ref_ratio_p4 within ±3 % with at least 0.56 % of margin, close to the 0.6 % that the milestone 2 cell had at ss_cold, although ff_hot gave up 1 % of its margin. Attempt 25 came from the power work. The smaller xcin lets less of the rise of dis through to ckdis and discharges g a little more gently, so it lowers the stress figure at every corner and keeps 0.55 % of P4 margin at ss_cold. The pairs that remain, as read on attempt 23:
 
 | Worst pair | tt | ss_cold | ff_hot | Cause |
 |---|---|---|---|---|
