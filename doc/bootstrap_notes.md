@@ -104,6 +104,7 @@ The 4 um xcin of attempt 25 was run through the same converter benches, against 
 | ref_ratio_p4 (%) | 1.35 | 2.45 | -2.27 | 1.22, 2.16, -2.44 |
 | common_mode (mV) | 8.38 | 9.65 | 7.99 | 8.25, 9.71, 7.99 |
 | power (mW) | 1.109 | | | 1.112 |
+| comparator_net_kick (mV) | 25.64 | 16.61 | 30.42 | 26.20, 15.81, 30.47 |
 
 ## Voltage stress
 
@@ -159,7 +160,7 @@ Each attempt names the cell it starts from. Figures are the stress figure of thi
 | 22 | 21 and a 1 x 1 um load on bstb | 1.068 | | | -2.9 % | P4 +1.93 % at ss_cold | no, too close at ff_hot |
 | 23 | 21 and a 0.75 x 1 um load on bstb | 1.070 | 1.084 | 1.105 | -2.4 % | P4 +2.14 % at ss_cold and +1.43 % at tt | yes |
 | 24 | 23 and the ckdis inverter at 4/2 um (was 6/3), for power | 1.063 | 1.084 | 1.090 | -2.2 % | converter 5.7 uW lower at tt; P4 +2.62 % at ss_cold and +1.51 % at tt | no, 0.38 % of P4 margin at ss_cold |
-| 25 | 23 and xcin 4 um (xcip stays 3 um), for power | 1.056 | 1.079 | 1.089 | -2.3 % | converter 2.7 uW lower at tt; P4 +2.45 % at ss_cold and +1.35 % at tt; handover 204.8 ps at tt | final cell |
+| 25 | 23 and xcin 4 um (xcip stays 3 um), for power | 1.056 | 1.079 | 1.089 | -2.3 % | converter 2.7 uW lower at tt; P4 +2.45 % at ss_cold and +1.35 % at tt; handover 204.8 ps at tt; net kick 16.61 mV at ss_cold, against 15.81 | final cell |
 
 Attempt 25 is the final cell. Attempt 23 removed the main cause at every corner, and kept ref_ratio_p4 within ±3 % with at least 0.56 % of margin, close to the 0.6 % that the milestone 2 cell had at ss_cold, although ff_hot gave up 1 % of its margin. Attempt 25 came from the power work. The smaller xcin lets less of the rise of dis through to ckdis and discharges g a little more gently, so it lowers the stress figure at every corner and keeps 0.55 % of P4 margin at ss_cold. The pairs that remain, as read on attempt 23:
 
