@@ -72,12 +72,12 @@ xs1 iso_n S1 VDD VSS pl_inv x=4
 xs1b iso_pre S1B VDD VSS pl_inv x=4
 
 * ESTIMATED WIRE LOADS
-* Routes across the macro, at about 0.15 fF/um: ISO and ISOB reach four
-* bootstrapped switches, DRV and DRVB the B2/A3 gate logic of both sides, CLKC the four
+* Routes across the macro, at about 0.15 fF/um: ISO reaches four bootstrapped
+* switches, DRV and DRVB the B2/A3 gate logic of both sides, CLKC the four
 * comparator tails, SMP the four sampling-type switches and the B2/A3 input
-* switches, the steps the REF-DAC drivers.
+* switches, the steps the REF-DAC drivers. ISOB goes no further than xsisob.
 cwire_iso ISO VSS 60f
-cwire_isob ISOB VSS 60f
+cwire_isob ISOB VSS 5f
 cwire_clkc CLKC VSS 45f
 cwire_smp SMP VSS 60f
 cwire_smpb SMPB VSS 40f
