@@ -252,16 +252,20 @@ The VREF and VDD decap cell had six 10 by 10 um fingers, whose channel RC (about
 
 ## Power over the limit (open)
 
-The power bench reads 1.10 mW at tt (0.85 mW from VDD, 0.25 mW from VREF) against 0.8 mW, up from milestone 1's 0.73 mW. A debug copy of the bench with an ammeter on each block's VDD (five conversions at tt) split the VDD share:
+The power bench read 1.117 mW at tt (0.871 mW from VDD, 0.247 mW from VREF) against 0.8 mW, up from milestone 1's 0.73 mW. Debug copies of the bench with an ammeter in each block's VDD (five conversions at tt, first discarded) split it:
 
-| Block | mW |
-|---|---|
-| comparators, dummy included | 0.33 |
-| phase logic, with its wire loads | 0.30 |
-| bootstrapped switches, eight | 0.14 |
-| registers | 0.06 |
-| SIG-DAC gate logic | 0.03 |
+| Block | mW before | mW after the changes below |
+|---|---|---|
+| comparators, three and the dummy | 0.327 | 0.194 |
+| CLKC chain with the tails' gates and its wire | 0.104 | 0.100 |
+| rest of the phase logic, with its wire loads | 0.191 | about 0.180 |
+| bootstrapped switches, eight | 0.153 | about 0.150 |
+| registers, 24 | 0.060 | 0.060 |
+| SIG-DAC gate logic | 0.035 | 0.035 |
+| VREF: SIG-DAC 0.124, REF-DAC 0.061, VCM divider 0.062 | 0.247 | 0.247 |
 
-- The eight bootstrapped switches, the wire loads of the phase logic and the comparators' latch drain came with this milestone's repairs. VREF draws about as before (the VCM divider takes 0.07 mW of it).
-- Not yet fixed. The candidates are a smaller comparator tail with a CLKC buffer sized for it, latch-drain delay inverters without the slow crowbar edges, and smaller REF reset switches, which need neither 80 ohm nor a short lead.
-- A smaller comparator tail also lightens CLKC, but tails of 6 um and less moved the P4 offsets of two paired mismatch samples by up to 3.2 mV (6 um) and 28.8 mV (1 um) (doc/comparator_notes.md, failure 20), so it waits for a 30-sample offset run.
+- Kept: the comparator's latch drain is released in 170 ps when CLK falls, where it stayed on for 0.55 ns and conducted against the DA, DB and OA, OB resets (doc/comparator_notes.md, Power). This saved 0.137 mW with no change to the decision time or the paired P4 offsets beyond 0.35 mV.
+- Kept: the phase-done flags drive one NAND input each and now have 0.42/0.84 um outputs (5.5 uW), the ckdis pull-down of the bootstrapped switch is 4 um (2.7 uW, and the switch stress falls to 1.056, 1.079 and 1.089), and ISOB carries 5 fF of local wire, where the estimate wrongly had it crossing the macro (5 uW).
+- Not kept: a 12/0.15 tail with the CLKC buffer at x=6 (another 31 uW) raised cm_check at ss_cold by 11 % and moved paired P4 offsets by up to 1.73 mV; smaller DA/DB resets (10 uW) raised the net kick by 6 %; ISOB and RST buffers at x=2 brought the ff_hot hand-over gap to 110 ps and the P4 threshold to -2.99 % at ff_hot; a ckdis inverter of 4/2 left 0.38 % of P4 margin at ss_cold.
+- The buffers of ISO, SMP, S20 and DRV are not oversized: their fanouts are about 10, 25, 8 and 11, and most of their power goes into real gates and 665 fF of estimated wire. The 2 x 10k VCM divider stays, because a larger resistance makes both the loaded drop and the VCM drift of cm_check larger.
+- What remains lies in the architecture: the clock generators of the eight bootstrapped switches (each pair on one clock could share one), the dummy comparator (0.08 mW before the drain fix), the CLKC load of four 24 um tails, and the DACs' own charge from VREF.

@@ -78,6 +78,8 @@ At both corners the near-Nyquist error is no larger than the slow one, and the r
 
 ## Mechanisms
 
+The mechanisms below were traced on milestone 1's cells, in which ISOB enabled the B2/A3 drivers. In the present cells DRV and DRVB do.
+
 **B2 and A3 input switches.** The held bottom plates lead the top plate at most levels. Their unit capacitors move with the top plate during track, so the gates only charge the bottom-plate parasitics, and the remaining lag is set by the 50 ohm source and the bootstrapped switch on the top. At ss_cold we read the wide spread of 0.74 ns as unfinished settling from each conversion's end levels rather than a lag, since samples at one level but of opposite slope differ by hundreds of ps. In a scratch copy outside the repository with the gates four times wider (0.68 um of nfet a unit), ss_cold and bin 480, the plate lag narrowed to -330 to -201 ps. The largest error stayed at 0.237 LSB, and no sample moved by more than 0.038 LSB. The gates are therefore not the dominant mechanism, and we propose no change to `input_switch()`.
 
 **Bootstrapped switch.** The top plates trail the source by 372 to 443 ps at tt and 418 to 578 ps at ss_cold. Its share of the slope-dependent error is inside the bounds above.
