@@ -214,7 +214,13 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 
 - The first hand-over was not slower in the converter. The kick bench fed ISO and ISOB to the SIG-DAC gate logic where the converter feeds DRV and DRVB ("Kick bench drove the SIG-DAC logic from ISO"), so in that bench the larger drivers loaded ISO itself and the DRV timing never reached them. The rejection above rests on that bench and on the power cost.
 - Kept: DRV from a 2-fold tap on iso_pre through a 16-fold inverter, DRVB after DRV, with the 3 and 0.2 um drivers (no change to the array or its layout). On the corrected kick bench (`signoff sim`, SIG-DAC array extracted): cm_check reads 7.87, 3.93 and 7.93 mV at tt, ss_cold and ff_hot (8.25, 9.71 and 7.99 before), comparator_kick reads no wrong decision at any corner with net kicks of 27.4, 33.5 and 31.6 mV (27.9, 81.2 with one wrong decision, and 32.0 before), power at tt 1.122 mW (1.117), hand-over 194 ps at ff_hot and 342 ps at ss_cold, and dc_codes32 at ss_cold at most 1 LSB.
-- The P4 threshold moves up with the earlier drivers, most at tt: +1.72 % at tt, +2.17 at ss_cold and -2.22 at ff_hot, and -0.68 to +3.83 % over the 10 CI samples (+0.84, +1.59, -2.93 and -1.31 to +2.89 % before, with the same offset stack). The corner spread and the mismatch spread about tt then no longer fit in +-3 % together, and the offset stack is set to keep the corner row (see "REF offset stack re-centred").
+- The P4 threshold moves up with the earlier drivers, most at tt: +1.72 % at tt, +2.17 at ss_cold and -2.22 at ff_hot, and -0.68 to +3.83 % over the 10 CI samples (+0.84, +1.59, -2.93 and -1.31 to +2.89 % before, with the same offset stack). The corner spread and the mismatch spread about tt then no longer fit in +-3 % together, and the offset stack stays at 2.1 um to keep the corner row ("REF offset stack re-centred (not kept)").
+
+## REF offset stack re-centred (not kept)
+
+The P4 threshold read +1.43, +2.16 and -2.34 % at tt, ss_cold and ff_hot, and -0.73 to +3.49 % over the 10 CI samples at tt, two of them outside the +-3 % of ref_ratio_p4_mismatch. Five series MIMs of 2.035 um in place of 2.1 um (0.096 u against 0.102 u) lowered every P4 figure by 0.59 %: +0.84, +1.59 and -2.93 % at the corners and -1.31 to +2.89 % over the samples, both rows met with 0.07 and 0.11 % to spare.
+
+- With DRV from iso_pre, the fast latch-drain release and the 4 um ckdis pull-down, the same stack read +1.00, +1.52 and -3.10 % at the corners and -0.83 to +4.18 % over the samples (sample 6 moved by +1 % and sample 9 by -2.1 %, as the isolation switches' discharge changed). The corners then need the P4 figures raised and the samples need them lowered, so no stack meets both, and the stack is back at 2.1 um for the corner row. ref_ratio_p4_mismatch stays listed.
 
 ## REF top plates held through an always-on NMOS (not kept)
 
