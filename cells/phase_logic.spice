@@ -52,10 +52,9 @@ xdrv3 DRV DRVB VDD VSS pl_inv x=8
 * that the phase has begun, so the level alone tells "before" from "after".
 * The inverted steps drive the REFP pull-ups, the slow edge, one gate after
 * iso_pre, because at ss_cold the 32-step has under 1 ns to settle before P1.
-* the flags drive one NAND input each, not the DAC, so they get small outputs
-xdone1 EN1 VDD RSTB done1 VDD VSS dreg wn=0.42 wp=0.84
-xdone2 EN2 VDD RSTB done2 VDD VSS dreg wn=0.42 wp=0.84
-xdone3 EN3 VDD RSTB done3 VDD VSS dreg wn=0.42 wp=0.84
+xdone1 EN1 VDD RSTB done1 VDD VSS dreg
+xdone2 EN2 VDD RSTB done2 VDD VSS dreg
+xdone3 EN3 VDD RSTB done3 VDD VSS dreg
 xi1 EN1 en1_n VDD VSS pl_inv x=1
 xi2 EN2 en2_n VDD VSS pl_inv x=1
 xi3 EN3 en3_n VDD VSS pl_inv x=1
