@@ -126,7 +126,7 @@ let runs = 10
 let long_stop = 28.6n
 let short_stop = 10.6n
 let limit = 0.4
-let range = 24
+let range = 40
 let rows = 3*runs*2
 let trial_search = vector(rows)*0
 let trial_net = vector(rows)*0

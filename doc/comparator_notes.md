@@ -492,8 +492,10 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   read 8.09 and 8.44 mV at P1 with every search closed. Without mismatch the P1 trips sit at
   +-38.99 mV (failure 20), and at P1 only one device of each input pair conducts, so the pairs'
   share of the offset is larger there. The offset bench starts each P1
-  search from a fixed drive near the nominal trip with a 24 mV range, so a trip more than about
-  24 mV from that point leaves the search unclosed.
+  search from a fixed drive near the nominal trip with a 40 mV range, so a trip more than about
+  40 mV from that point leaves the search unclosed. The range was 24 mV until a reassignment of
+  the seeds' draws (design notes, "Mismatch draws reassigned by a subcircuit parameter") put one
+  CMP_LOW P1 trip beyond -52.9 mV, 24 mV below its start.
 - **CPU time:** `comparator_kick` took 131 s of CPU at ss_cold and at ff_hot for the
   calibration and seven conversions. `comparator_offset` took 13.4 runs a sample (12 to 14) in
   the 30-sample run above, 82 to 223 s a sample with 82 to 114 s on the first eight, while the
