@@ -140,6 +140,14 @@ The time step stays at 50 ps. dc_codes32 chunk 3 at tt read the same codes with 
 
 - Fix: `sar7/sampling.py` reads the residue where CLKC first rises through 10 % of VDD, the start of the P1 compare, as `dac_ratio` does since "Ratios read before the compare at ss_cold". With the read at the compare, ss_cold reads 0.24 and 0.29 LSB on the final cells (doc/sampling_notes.md).
 
+## Mismatch draws reassigned by a subcircuit parameter
+
+With the output sizes of dreg made parameters (for the phase-done flags), the full sign-off run on a clean clone read CMP_HIGH's P4 offset sigma at 6.64 mV against the locked 6 mV (5.05 mV in the run before), and one CMP_LOW P1 search of sample 24 ended at its range edge, the trip beyond -52.9 mV. The per-sample offsets had changed sign and size (sample 1 from +7.38 to -7.42 mV, sample 4 from +0.19 to -3.51 mV), far beyond what the circuit changes of the same run moved in paired samples (0.35 mV).
+
+- Cause: ngspice draws each sample's mismatch in the order it expands the devices, and a subcircuit with parameters is expanded apart from the others. The same seeds then land on other devices, so the 30 samples are a new set of draws. With dreg back to fixed sizes and every other change kept, samples 1, 3 and 4 read +7.44, -4.25 and +0.19 mV again.
+- Both sets are valid draws of the same comparator. Over the two, the sigmas at P4 read 4.21 and 5.79 mV (CMP_LOW), 4.59 and 4.82 (CMP_MID), 5.05 and 6.52 (CMP_HIGH, population sigma), so the comparator's margin on the 6 mV row is thin, and a larger input pair or a smaller latch-drain contribution is needed for a margin that does not depend on the draws.
+- Fix: dreg keeps fixed sizes (the flags' 5.5 uW is given up), and the offset trials range 40 mV from their start in place of 24 mV, so a P1 trip three sigma from nominal is still bracketed.
+
 ## Kick bench drove the SIG-DAC logic from ISO
 
 `comparator_kick` wired ISO and ISOB to the DRV and DRVB inputs of `sigdac_logic`, where the converter takes DRV and DRVB from the phase logic, two gates after ISO. The B2/A3 drivers then started two gates early in the bench, and ISO carried their gate logic as an extra load. With the converter's wiring the bench read, at ss_cold, a calibration gain of 0.931 (0.615 before), one wrong decision (CMP_HIGH at +0.96 V_u beyond its P1 threshold, the residue still falling as B2 and A3 settle) and a net kick of 81.2 mV at the +15.8 V_u case.
@@ -271,7 +279,8 @@ The power bench read 1.117 mW at tt (0.871 mW from VDD, 0.247 mW from VREF) agai
 | VREF: SIG-DAC 0.124, REF-DAC 0.061, VCM divider 0.062 | 0.247 | 0.247 |
 
 - Kept: the comparator's latch drain is released in 170 ps when CLK falls, where it stayed on for 0.55 ns and conducted against the DA, DB and OA, OB resets (doc/comparator_notes.md, Power). This saved 0.137 mW with no change to the decision time or the paired P4 offsets beyond 0.35 mV.
-- Kept: the phase-done flags drive one NAND input each and now have 0.42/0.84 um outputs (5.5 uW), the ckdis pull-down of the bootstrapped switch is 4 um (2.7 uW, and the switch stress falls to 1.056, 1.079 and 1.089), and ISOB carries 5 fF of local wire, where the estimate wrongly had it crossing the macro (5 uW).
+- Kept: the ckdis pull-down of the bootstrapped switch is 4 um (2.7 uW, and the switch stress falls to 1.056, 1.079 and 1.089), and ISOB carries 5 fF of local wire, where the estimate wrongly had it crossing the macro (5 uW).
+- Taken out again: the phase-done flags, which drive one NAND input each, on 0.42/0.84 um outputs (5.5 uW). The output sizes became parameters of dreg, and that reassigned the mismatch draws ("Mismatch draws reassigned by a subcircuit parameter").
 - Not kept: a 12/0.15 tail with the CLKC buffer at x=6 (another 31 uW) raised cm_check at ss_cold by 11 % and moved paired P4 offsets by up to 1.73 mV; smaller DA/DB resets (10 uW) raised the net kick by 6 %; ISOB and RST buffers at x=2 brought the ff_hot hand-over gap to 110 ps and the P4 threshold to -2.99 % at ff_hot; a ckdis inverter of 4/2 left 0.38 % of P4 margin at ss_cold.
 - The buffers of ISO, SMP, S20 and DRV are not oversized: their fanouts are about 10, 25, 8 and 11, and most of their power goes into real gates and 665 fF of estimated wire. The 2 x 10k VCM divider stays, because a larger resistance makes both the loaded drop and the VCM drift of cm_check larger.
 - What remains lies in the architecture: the clock generators of the eight bootstrapped switches (each pair on one clock could share one), the dummy comparator (0.08 mW before the drain fix), the CLKC load of four 24 um tails, and the DACs' own charge from VREF.
