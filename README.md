@@ -28,7 +28,7 @@ One block a file, in `cells/`. The three generated netlists come from `sar7/arra
 | refdac | REFP REFN S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS | threshold DAC of 148 units a side with estimated wire loads (generated) |
 | vcm_divider | VREF VCM VSS | 2 x 10k poly divider with 10 pF of MIM |
 | mid_reference | MID VCM RST RSTB VDD VSS | 2 pF hold node for CMP_MID's REF gates, reset to VCM |
-| comparator | INP INN REFP REFN CLK OUTP OUTN VDD VSS | StrongARM with SIG and REF pairs at W/L 6, delayed latch drain, low-threshold output inverters |
+| comparator | INP INN REFP REFN CLK OUTP OUTN VDD VSS | StrongARM with SIG and REF pairs at W/L 6, delayed latch drain with a fast release, low-threshold output inverters |
 | dreg | D EN RSTB Q VDD VSS | set-only dynamic register |
 | decap | TOP VSS | 4.6 pF MOS decoupling of VREF and VDD, in 2 um fingers |
 | phase_logic | P0..P4, CLKC, SMP, SMPB, RST, RSTB, ISO, ISOB, DRV, DRVB, EN1..EN4, REF-DAC steps | hand-over sequencing from own transistor gates with junction areas and wire loads |
@@ -70,7 +70,7 @@ Figures from the full `signoff run signoff/sar7.toml` of this revision in the pr
 
 `signoff run signoff/sigdac.toml` passes on the drawn array: DRC clean in KLayout and Magic, LVS match, and group weights within 0.036 LSB of their units at tt, 0.031 at ss_cold and 0.043 at ff_hot on the extraction (doc/layout_notes.md). The planted faults are caught: a unit wired to the wrong group by LVS, and the boot capacitor's pfet on the wrong phase by the isolation-switch resistance row.
 
-A transistor sine record, `make -j8 sine` on the final cells (128 coherent samples of a -0.5 dBFS sine in bin 63 of 128, 14.77 MHz, sixteen chunks of eight conversions, schematic with the SIG-DAC array extracted), reads:
+A transistor sine record, `make -j8 sine` at commit dcd7b95 (128 coherent samples of a -0.5 dBFS sine in bin 63 of 128, 14.77 MHz, sixteen chunks of eight conversions, schematic with the SIG-DAC array extracted), reads:
 
 | Figure | tt | ss_cold |
 |---|---|---|
@@ -79,7 +79,7 @@ A transistor sine record, `make -j8 sine` on the final cells (128 coherent sampl
 | residual rms, largest residual | 0.344, 0.739 LSB | 0.306, 0.576 LSB |
 | fitted amplitude, offset | 60.93, +0.03 LSB | 60.82, +0.01 LSB |
 
-Milestone 1's converter read about 39.4 dB at tt and 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB on the same kind of record; no residual now exceeds 0.74 LSB. This is a transistor run outside CI and not the model's sndr_nyquist row, which stays unbuilt.
+Milestone 1's converter read about 39.4 dB at tt and 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB on the same kind of record; no residual now exceeds 0.74 LSB. This is a transistor run outside CI and not the model's sndr_nyquist row, which stays unbuilt. It was not rerun on the present cells, which differ from that commit by DRV starting from iso_pre, the comparator's fast latch-drain release, the 4 um ckdis pull-down of the bootstrapped switch and the ISOB wire estimate.
 
 The codes that miss by one LSB are single inputs within a few tenths of an LSB of a code edge (for example x = 121.45 reads 122 at every corner). The missed own rows are listed with their causes and attempts in `signoff/pending`, and doc/design_notes.md keeps each failure met on the way with its cause and fix. The crossings and the 30-seed mismatch run are in doc/crossings.md and doc/mismatch.md.
 
