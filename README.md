@@ -42,31 +42,35 @@ The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's devi
 
 ## Results
 
-Figures from the full `signoff run signoff/sar7.toml` of this revision in the project tree (KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. That run ended SIGNOFF FAIL only because its pending list was then stale (one row left over, one missing); the list in `signoff/pending` was written from it, and `.ci/run` on a clean clone then read the same figures (mismatch ratios within 0.00001 %) and ended SIGNOFF OPEN.
+Figures from `.ci/run` on a clean clone of commit c69d4de (the full `signoff run signoff/sar7.toml`, KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The later commits change only doc/, the README and the reasons in `signoff/pending`. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. The run ended SIGNOFF OPEN for sar7 (every failing item is listed in `signoff/pending`) and SIGNOFF PASS for sigdac.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | codes_typical: largest code error, 64 DC inputs | 1 LSB | 1 | | | met |
 | codes_corners: largest code error, 32 DC inputs, array extracted | 1.5 LSB | 1 | 1 | 1 | met |
 | metastable_code: input 0.2 mV from the CMP_MID threshold | 2 LSB | 1 | 1 | 1 | met, undecided band 0 |
-| offset_sigma_cmp_low, mid, high (P4 step, CMP_MID at P3, 30 samples) | 6 mV | 4.28, 4.67, 5.14 | | | met |
-| power_typical | 0.8 mW | 1.12 | | | missed; the 0.5 mW stretch row is missed too |
+| offset_sigma_cmp_low, mid, high (P4 step, CMP_MID at P3, 30 samples) | 6 mV | 4.32, 4.67, 5.18 | | | met, with a thin margin for CMP_HIGH (see below) |
+| power_typical | 0.8 mW | 0.977 | | | missed; the 0.5 mW stretch row is missed too |
 | sndr_nyquist, model_agreement, encoder rows | | | | | not built |
 | forced NCE in each of P1 to P4: code error, misses | 1 LSB, 0 | 0, 0 | 0, 0 | 0, 0 | met (own rows) |
-| hand-over gap at the switch gates | 100 ps | 212 | 322 | 194 | met (own row) |
-| sampled gain against the SIG-DAC unit | ±0.8 % | +0.42 | +0.06 | +0.45 | met (own row) |
-| REF-DAC threshold against SIG-DAC units, P1 / P2 / P3 / P4 | ±10, ±3 % | -1.3 / 0.0 / 1.7 / 1.4 | 0.8 / 0.7 / 1.2 / 2.2 | -1.7 / 0.0 / 0.0 / -2.3 | met (own rows) |
-| bootstrapped switch resistance, 0.1 to 1.1 V | 80 ohm | 66.6 | 72.1 | 77.0 | met (own row) |
-| hold droop over 25 ns | 0.9 mV | 0.001 | 0.000 | 0.445 | met (own row) |
-| switch stress, largest Vgs, Vgd or Vds over VDD | 1.0 | 1.070 | 1.084 | 1.105 | missed (own row) |
-| SIG less REF common mode at a compare edge | 3 mV | 8.25 | 9.71 | 7.99 | missed (own row) |
-| comparator decision, 1 V_u | 1 ns | 0.650 | 1.033 | 0.501 | missed at ss_cold (own row) |
+| hand-over gap at the switch gates | 100 ps | 219 | 343 | 196 | met (own row) |
+| sampled gain against the SIG-DAC unit | ±0.8 % | +0.50 | +0.09 | +0.60 | met (own row) |
+| REF-DAC threshold against SIG-DAC units, P1 / P2 / P3 / P4 | ±10, ±3 % | -0.6 / 0.2 / 1.5 / 1.6 | 0.9 / 0.7 / 1.1 / 2.1 | -1.6 / 0.2 / 0.0 / -2.3 | met (own rows) |
+| bootstrapped switch resistance, 0.1 to 1.1 V | 80 ohm | 66.6 | 72.0 | 76.9 | met (own row) |
+| hold droop over 25 ns | 0.9 mV | 0.001 | 0.000 | 0.447 | met (own row) |
+| switch stress, largest Vgs, Vgd or Vds over VDD | 1.0 | 1.056 | 1.079 | 1.089 | missed (own row) |
+| SIG less REF common mode at a compare edge | 3 mV | 6.96 | 4.30 | 8.12 | missed (own row) |
+| comparator decision, 1 V_u | 1 ns | 0.651 | 1.039 | 0.505 | missed at ss_cold (own row) |
 | comparator wrong decisions | 0 | 0 | 0 | 0 | met (own row) |
-| net kick at a trip, SIG less REF | 15 mV | 26.2 | 15.8 | 30.5 | missed (own row) |
-| offset sigma at the P1 step, low and high (30 samples) | 6 mV | 7.02, 8.49 | | | missed (own rows); every search closed |
+| net kick at a trip, SIG less REF | 15 mV | 29.2 | 35.2 | 32.2 | missed (own row) |
+| offset sigma at the P1 step, low and high (30 samples) | 6 mV | 6.76, 8.42 | | | missed (own rows); every search closed |
 | codes with mismatch, top chunk of the 32-input set, 5 samples | 1.5 LSB | 1 | | | met (own row) |
-| sampled gain and REF ratios P2, P3 with mismatch, 10 samples | ±0.8, ±3 % | 0.44 to 0.51; P2 -0.09 to 0.51; P3 0.53 to 1.79 | | | met (own rows) |
-| REF ratio P4 with mismatch, 10 samples | ±3 % | -0.73 to 3.49 | | | missed in 2 samples (own row) |
+| sampled gain and REF ratios P2, P3 with mismatch, 10 samples | ±0.8, ±3 % | 0.45 to 0.61; P2 -0.13 to 0.88; P3 0.57 to 1.91 | | | met (own rows) |
+| REF ratio P4 with mismatch, 10 samples | ±3 % | -0.91 to 3.03 | | | missed in 1 sample (own row) |
+
+- The kick bench now wires DRV and DRVB to the SIG-DAC logic as the converter does. It had fed them ISO and ISOB, which hid a wrong P1 decision at ss_cold and placed its kick case at +8.9 V_u there. The B2/A3 drivers now start from iso_pre, in step with ISO, which removed the wrong decision and brought the common mode at ss_cold from 9.7 to 4.3 mV (doc/design_notes.md, "Kick bench drove the SIG-DAC logic from ISO").
+- The power row fell from 1.117 to 0.977 mW, mostly because the comparator's latch drain is now released in 170 ps when CLK falls, where it conducted against the resets for 0.55 ns (doc/comparator_notes.md, Power).
+- The fixed seeds' mismatch draws land on devices in netlist order. A parameter added to dreg reassigned them, and on that set CMP_HIGH's P4 offset sigma read 6.64 mV. The comparator's margin on the 6 mV row therefore depends on the draws (doc/design_notes.md, "Mismatch draws reassigned by a subcircuit parameter", and offset_margin in `signoff/pending`).
 
 `signoff run signoff/sigdac.toml` passes on the drawn array: DRC clean in KLayout and Magic, LVS match, and group weights within 0.036 LSB of their units at tt, 0.031 at ss_cold and 0.043 at ff_hot on the extraction (doc/layout_notes.md). The planted faults are caught: a unit wired to the wrong group by LVS, and the boot capacitor's pfet on the wrong phase by the isolation-switch resistance row.
 
@@ -85,25 +89,26 @@ The codes that miss by one LSB are single inputs within a few tenths of an LSB o
 
 ## Run times
 
-CPU minutes of each bench in `.ci/run` on a clean clone of this revision (commit c05fe90, empty HOME), one thread a run with the machine's 8 cores all busy, read from each ngspice process every 2 s:
+CPU minutes of each bench in `.ci/run` on a clean clone of commit c69d4de (empty HOME), one thread a run with the machine's 8 cores all busy, read from each ngspice process every 2 s:
 
 | Bench | Runs | Longest run | CPU minutes |
 |---|---|---|---|
-| comparator_offset | 30 samples at tt | 5.2 min | 104 |
-| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 3.6 min | 57 |
-| dc_codes64 | 8 chunks at tt | 3.6 min | 28 |
-| metastable | 1 a corner | 5.3 min | 16 |
-| dac_ratio | 1 a corner, and 10 samples at tt | 1.3 min | 15 |
-| comparator_kick | 1 a corner | 3.0 min | 8 |
-| power | 1 at tt | 6.5 min | 7 |
-| cm_check | 1 a corner | 1.9 min | 5 |
-| forced_nce | 1 a corner | 1.6 min | 5 |
-| bootstrap_switch | 1 a corner, and its planted fault at each | 1.0 min | 4 |
-| handover | 1 a corner | 1.4 min | 4 |
-| sigdac_weights | 1 a corner (signoff/sigdac.toml) | 0.9 min | 3 |
-| sum | | | 256 |
+| comparator_offset | 30 samples at tt | 5.5 min | 82.7 |
+| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 3.5 min | 54.6 |
+| dc_codes64 | 8 chunks at tt | 3.8 min | 28.6 |
+| metastable | 1 a corner | 5.6 min | 16.4 |
+| dac_ratio | 1 a corner, and 10 samples at tt | 1.1 min | 13.0 |
+| comparator_kick | 1 a corner | 2.4 min | 6.9 |
+| power | 1 at tt | 5.9 min | 5.9 |
+| forced_nce | 1 a corner | 1.8 min | 5.1 |
+| handover | 1 a corner | 1.5 min | 4.2 |
+| cm_check | 1 a corner | 1.4 min | 4.0 |
+| sigdac_weights | 1 a corner (signoff/sigdac.toml) | 0.8 min | 2.3 |
+| bootstrap_switch | 1 a corner | 0.6 min | 1.7 |
+| bootstrap_switch, planted fault | 1 a corner | 0.6 min | 1.6 |
+| sum | | | 227.1 |
 
-The whole of `.ci/run` took 36 minutes of wall time and 260 CPU minutes (`time` on `.ci/run`; last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac, exit 0), down from 62 minutes and 426 CPU minutes in the previous milestone, against an aim of 30 minutes and a budget of 180 CPU minutes. This is listed in `signoff/pending` (ci_budget). The set-up of each run, the operating point, the array's extracted fingers and the metastable search were cut (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is mostly the offset bench, about 3.5 CPU minutes a sample, and the 25 whole-converter DC runs. The project-tree sign-off run whose figures are in the table above took 49 minutes and 280 CPU minutes, with `make crossings` and `make mismatch` sharing the machine.
+The whole of `.ci/run` took 31.5 minutes of wall time and 231 CPU minutes (`time` on `.ci/run`; last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac, exit 0), down from 36 minutes and 260 CPU minutes, against an aim of 30 minutes and a budget of 180 CPU minutes. An earlier clean-clone run of nearly the same revision took 27.6 minutes and 209 CPU minutes, so the figures vary by about 10 % on this machine. The budget is listed in `signoff/pending` (ci_budget). The operating point now converges without gmin stepping and the offset search takes fewer trials (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is the device evaluation of about 1,000 transistors at 50 ps steps, about 20 CPU seconds a conversion.
 
 ## Set-up and use
 
