@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - At ss_cold the comparators kick CMPN by over 100 mV through a several-hundred-ohm pass gate, so CMP_LOW takes a -48 LSB residue for "above" and x = 20.66 reads 22.
      - Breaks codes_corners
      - Bootstrapped NMOS isolation switches, and a REF side that mirrors the SIG side (same isolation cell, three firing gate sets on each bus, REF top plates reset through a copy of the sampling switch).
-     - ``comparator_kick`` (decision_1vu_ns, wrong_decisions, net_kick_mv) at every corner, ``dc_codes32`` at ss_cold
+     - ``comparator_kick`` (decision_1vu_ns, wrong_decisions, net_kick_mv) at every corner, with the converter's DRV wiring to the SIG-DAC logic, ``dc_codes32`` at ss_cold
    * - M2
      - The four-input comparator's threshold moves with any common-mode difference between its SIG and REF pairs, by about 1.3 LSB at the P3 step for 8 mV at ss_cold.
      - Loses margin
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - M4
      - The B2 and A3 falling halves pull up through two stacked PMOS and reach 63 % of their swing 1.1 ns after ISOB at ss_cold.
      - Loses margin
-     - Every pull-up is one PMOS from VREF whose gate logic combines the register bit and ISO (``sigdac_logic``), with 3 um a unit for B2 and A3.
+     - Every pull-up is one PMOS from VREF whose gate logic combines the register bit and DRV (``sigdac_logic``), with 3 um a unit for B2 and A3. DRV starts from iso_pre, in step with ISO, so that B2 and A3 settle before the P1 compare at ss_cold.
      - ``dc_codes32`` at ss_cold, ``dac_ratio`` (small_moves_ok)
    * - M5
      - VCMC swings 0.54 to 0.64 V within a conversion, VCM and VCMC are decoupled to VDD, and 10 um long MOS decaps hide their channel RC.
