@@ -13,7 +13,7 @@ Beyond the three sign-off corners, the specification's ranges allow four crossin
 
 ## Results
 
-One run of `make -j3 crossings` on the final circuit of this milestone (its bootstrap_switch and handover runs came a few minutes earlier from the same make rules on the same cells). Every bench ran to the end at every crossing.
+One run of `make -j3 crossings` on the cells of commit c05fe90 (its bootstrap_switch and handover runs came a few minutes earlier from the same make rules on the same cells). It was not rerun after DRV moved to iso_pre and the latch-drain, ckdis and ISOB changes. Every bench ran to the end at every crossing.
 
 | Row | Limit | ss_1v62_m40 | ff_1v62_125 | ss_1v62_125_rc_low | ff_1v98_m40_rc_high |
 |---|---|---|---|---|---|
