@@ -42,7 +42,7 @@ The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's devi
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit c69d4de (the full `signoff run signoff/sar7.toml`, KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The later commits change only doc/, the README and the reasons in `signoff/pending`. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. The run ended SIGNOFF OPEN for sar7 (every failing item is listed in `signoff/pending`) and SIGNOFF PASS for sigdac.
+Figures from `.ci/run` on a clean clone of commit 12418db (the full `signoff run signoff/sar7.toml`, KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The later commits change only the README, doc/ and the reasons in `signoff/pending`. An earlier clean-clone run of commit c69d4de, with the same circuit and benches, read the same figures except a net kick of 29.21 mV at tt. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. The run ended SIGNOFF OPEN for sar7 (every failing item is listed in `signoff/pending`) and SIGNOFF PASS for sigdac.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -89,26 +89,26 @@ The codes that miss by one LSB are single inputs within a few tenths of an LSB o
 
 ## Run times
 
-CPU minutes of each bench in `.ci/run` on a clean clone of commit c69d4de (empty HOME), one thread a run with the machine's 8 cores all busy, read from each ngspice process every 2 s:
+CPU minutes of each bench in `.ci/run` on a clean clone of commit 12418db (empty HOME), one thread a run with the machine's 8 cores all busy, read from each ngspice process every 2 s:
 
 | Bench | Runs | Longest run | CPU minutes |
 |---|---|---|---|
-| comparator_offset | 30 samples at tt | 5.5 min | 82.7 |
-| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 3.5 min | 54.6 |
-| dc_codes64 | 8 chunks at tt | 3.8 min | 28.6 |
-| metastable | 1 a corner | 5.6 min | 16.4 |
-| dac_ratio | 1 a corner, and 10 samples at tt | 1.1 min | 13.0 |
-| comparator_kick | 1 a corner | 2.4 min | 6.9 |
-| power | 1 at tt | 5.9 min | 5.9 |
-| forced_nce | 1 a corner | 1.8 min | 5.1 |
-| handover | 1 a corner | 1.5 min | 4.2 |
-| cm_check | 1 a corner | 1.4 min | 4.0 |
-| sigdac_weights | 1 a corner (signoff/sigdac.toml) | 0.8 min | 2.3 |
-| bootstrap_switch | 1 a corner | 0.6 min | 1.7 |
-| bootstrap_switch, planted fault | 1 a corner | 0.6 min | 1.6 |
-| sum | | | 227.1 |
+| comparator_offset | 30 samples at tt | 5.6 min | 74.9 |
+| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 3.6 min | 51.7 |
+| dc_codes64 | 8 chunks at tt | 3.3 min | 24.6 |
+| dac_ratio | 1 a corner, and 10 samples at tt | 1.5 min | 15.7 |
+| metastable | 1 a corner | 4.9 min | 14.5 |
+| comparator_kick | 1 a corner | 2.4 min | 7.1 |
+| power | 1 at tt | 6.3 min | 6.3 |
+| forced_nce | 1 a corner | 1.9 min | 5.6 |
+| handover | 1 a corner | 1.7 min | 4.5 |
+| cm_check | 1 a corner | 1.5 min | 4.2 |
+| sigdac_weights | 1 a corner (signoff/sigdac.toml) | 1.1 min | 3.2 |
+| bootstrap_switch, planted fault | 1 a corner | 0.9 min | 2.4 |
+| bootstrap_switch | 1 a corner | 0.6 min | 1.9 |
+| sum | | | 216.5 |
 
-The whole of `.ci/run` took 31.5 minutes of wall time and 231 CPU minutes (`time` on `.ci/run`; last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac, exit 0), down from 36 minutes and 260 CPU minutes, against an aim of 30 minutes and a budget of 180 CPU minutes. An earlier clean-clone run of nearly the same revision took 27.6 minutes and 209 CPU minutes, so the figures vary by about 10 % on this machine. The budget is listed in `signoff/pending` (ci_budget). The operating point now converges without gmin stepping and the offset search takes fewer trials (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is the device evaluation of about 1,000 transistors at 50 ps steps, about 20 CPU seconds a conversion.
+The whole of `.ci/run` took 30.2 minutes of wall time and 220 CPU minutes (`time` on `.ci/run`; last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac, exit 0), down from 36 minutes and 260 CPU minutes, against an aim of 30 minutes and a budget of 180 CPU minutes. Two earlier clean-clone runs of nearly the same revision took 31.5 minutes and 231 CPU minutes, and 27.6 minutes and 209 CPU minutes, so the figures vary by about 10 % on this machine. The budget is listed in `signoff/pending` (ci_budget). The operating point now converges without gmin stepping and the offset search takes fewer trials (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is the device evaluation of about 1,000 transistors at 50 ps steps, about 20 CPU seconds a conversion.
 
 ## Set-up and use
 

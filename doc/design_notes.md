@@ -126,7 +126,7 @@ Later changes, measured on the offset bench and on clean-clone CI runs:
 
 - Operating point. In HSPICE mode the direct solution of the operating point needs about 125 Newton iterations, one over ngspice's default limit of 100, so every run fell back to gmin stepping (about 1,700 iterations, 9 s at tt on the offset front end) and the offset bench paid it on each of its 11 to 13 trials a sample. `itl1=400` in both configurations lets the direct solution converge; dc_codes32, dac_ratio, cm_check, handover, bootstrap_switch, forced_nce, metastable and power at tt, four offset samples and sigdac_weights at ss_cold read the same figures to the last printed digit or within 1 in the fourth.
 - Offset trials. The nominal imbalance slopes of the search were 6.7 (P3, P4) and 25 (P1), where the 30 samples of the last full run read about 16 and 40 within 2 mV of the trips, and the step that seeks a bracket overshot by a third of the estimate and 1 mV. With the measured slopes and an overshoot of 15 % and 0.4 mV, four paired samples took 10 to 11 runs in place of 11 to 13 (549 against 623 CPU seconds) and read the same offsets within the 0.4 mV bracket.
-- `.ci/run` then took 31.5 minutes and 231 CPU minutes on a clean clone (README), against 36 and 260. An earlier clean-clone run of nearly the same revision took 27.6 minutes and 209 CPU minutes, so runs on this machine vary by about 10 %. The converter benches cost about 20 CPU seconds a conversion, almost all of it in the device evaluation of about 1,000 transistors at 50 ps steps. The 180-minute budget needs fewer devices: the eight bootstrapped switches hold about 380 of them, and each pair on one clock (sampling, REF reset, SIG and REF isolation) could share one clock generator, which would also save power.
+- `.ci/run` then took 30.2 minutes and 220 CPU minutes on a clean clone (README), against 36 and 260. Two other clean-clone runs of nearly the same revision took 31.5 and 231, and 27.6 and 209, so runs on this machine vary by about 10 %. The converter benches cost about 20 CPU seconds a conversion, almost all of it in the device evaluation of about 1,000 transistors at 50 ps steps. The 180-minute budget needs fewer devices: the eight bootstrapped switches hold about 380 of them, and each pair on one clock (sampling, REF reset, SIG and REF isolation) could share one clock generator, which would also save power.
 
 ## A make target overwrote the sign-off run
 
