@@ -512,4 +512,4 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
   OB resets. With the release devices of the delay chain at 0.15 um (xdl1p 0.84/0.15, xdl2n
   1.68/0.15, and xdl1n 0.5/0.55 to keep the turn-on delay within 6 ps at every corner) the
   release takes 170 ps and the cores draw 0.141 mW in place of 0.266 (power 1.117 to 0.980 mW
-  at tt). Six paired offset samples moved by at most 0.35 mV at P4 and 1.6 mV at P1.
+  at tt, `signoff sim`, schematic with the array extracted). Six paired offset samples moved by at most 0.35 mV at P4 and 1.6 mV at P1.

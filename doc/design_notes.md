@@ -142,13 +142,13 @@ Later changes, measured on the offset bench and on clean-clone CI runs:
 
 ## Sampler read before the compare
 
-`make sampling` at ss_cold read a sampling gain of 0.585, 4.0 LSB of error and a residue moving at 244 LSB/ns, at both bins. The script read the buses 0.1 ns before P1 crossed half supply, and at ss_cold the SIG isolation switches only close about 0.3 ns before that edge, so the read caught the buses halfway up.
+`make sampling` at ss_cold (commit f26715c, schematic with the array extracted) read a sampling gain of 0.585, 4.0 LSB of error and a residue moving at 244 LSB/ns, at both bins. The script read the buses 0.1 ns before P1 crossed half supply, and at ss_cold the SIG isolation switches only close about 0.3 ns before that edge, so the read caught the buses halfway up.
 
 - Fix: `sar7/sampling.py` reads the residue where CLKC first rises through 10 % of VDD, the start of the P1 compare, as `dac_ratio` does since "Ratios read before the compare at ss_cold". With the read at the compare, ss_cold reads 0.24 and 0.29 LSB on the final cells (doc/sampling_notes.md).
 
 ## Mismatch draws reassigned by a subcircuit parameter
 
-With the output sizes of dreg made parameters (for the phase-done flags), the full sign-off run on a clean clone read CMP_HIGH's P4 offset sigma at 6.64 mV against the locked 6 mV (5.05 mV in the run before), and one CMP_LOW P1 search of sample 24 ended at its range edge, the trip beyond -52.9 mV. The per-sample offsets had changed sign and size (sample 1 from +7.38 to -7.42 mV, sample 4 from +0.19 to -3.51 mV), far beyond what the circuit changes of the same run moved in paired samples (0.35 mV).
+With the output sizes of dreg made parameters (for the phase-done flags), the full sign-off run on a clean clone of commit 3b530e0 (schematic) read CMP_HIGH's P4 offset sigma at 6.64 mV against the locked 6 mV (5.05 mV in the run before), and one CMP_LOW P1 search of sample 24 ended at its range edge, the trip beyond -52.9 mV. The per-sample offsets had changed sign and size (sample 1 from +7.38 to -7.42 mV, sample 4 from +0.19 to -3.51 mV), far beyond what the circuit changes of the same run moved in paired samples (0.35 mV).
 
 - Cause: ngspice draws each sample's mismatch in the order it expands the devices, and a subcircuit with parameters is expanded apart from the others. The same seeds then land on other devices, so the 30 samples are a new set of draws. With dreg back to fixed sizes and every other change kept, samples 1, 3 and 4 read +7.44, -4.25 and +0.19 mV again.
 - Both sets are valid draws of the same comparator. Over the two, the sigmas at P4 read 4.21 and 5.79 mV (CMP_LOW), 4.59 and 4.82 (CMP_MID), 5.05 and 6.52 (CMP_HIGH, population sigma), so the comparator's margin on the 6 mV row is thin, and a larger input pair or a smaller latch-drain contribution is needed for a margin that does not depend on the draws.
@@ -156,7 +156,7 @@ With the output sizes of dreg made parameters (for the phase-done flags), the fu
 
 ## Kick bench drove the SIG-DAC logic from ISO
 
-`comparator_kick` wired ISO and ISOB to the DRV and DRVB inputs of `sigdac_logic`, where the converter takes DRV and DRVB from the phase logic, two gates after ISO. The B2/A3 drivers then started two gates early in the bench, and ISO carried their gate logic as an extra load. With the converter's wiring the bench read, at ss_cold, a calibration gain of 0.931 (0.615 before), one wrong decision (CMP_HIGH at +0.96 V_u beyond its P1 threshold, the residue still falling as B2 and A3 settle) and a net kick of 81.2 mV at the +15.8 V_u case.
+`comparator_kick` wired ISO and ISOB to the DRV and DRVB inputs of `sigdac_logic`, where the converter takes DRV and DRVB from the phase logic, two gates after ISO. The B2/A3 drivers then started two gates early in the bench, and ISO carried their gate logic as an extra load. With the converter's wiring the bench read (`signoff sim` at ss_cold, commit a492b66, schematic with the array extracted) a calibration gain of 0.931 (0.615 before), one wrong decision (CMP_HIGH at +0.96 V_u beyond its P1 threshold, the residue still falling as B2 and A3 settle) and a net kick of 81.2 mV at the +15.8 V_u case.
 
 - Fix: the bench takes DRV and DRVB. The dummy comparator's outputs, which carried two registers in the bench and nothing in the converter, are unloaded. The wrong decision was removed in the circuit by starting DRV from iso_pre ("B2 and A3 still moving at the P1 compare").
 
@@ -232,7 +232,7 @@ At ss_cold the B2 and A3 bottom plates were far from their start levels when CLK
 
 ## REF offset stack re-centred (not kept)
 
-The P4 threshold read +1.43, +2.16 and -2.34 % at tt, ss_cold and ff_hot, and -0.73 to +3.49 % over the 10 CI samples at tt, two of them outside the +-3 % of ref_ratio_p4_mismatch. Five series MIMs of 2.035 um in place of 2.1 um (0.096 u against 0.102 u) lowered every P4 figure by 0.59 %: +0.84, +1.59 and -2.93 % at the corners and -1.31 to +2.89 % over the samples, both rows met with 0.07 and 0.11 % to spare.
+The P4 threshold read +1.43, +2.16 and -2.34 % at tt, ss_cold and ff_hot, and -0.73 to +3.49 % over the 10 CI samples at tt, two of them outside the +-3 % of ref_ratio_p4_mismatch. Five series MIMs of 2.035 um in place of 2.1 um (0.096 u against 0.102 u) lowered every P4 figure by 0.59 % (`dac_ratio` through `signoff sim`, schematic with the array extracted): +0.84, +1.59 and -2.93 % at the corners and -1.31 to +2.89 % over the samples, both rows met with 0.07 and 0.11 % to spare.
 
 - With DRV from iso_pre, the fast latch-drain release and the 4 um ckdis pull-down, the same stack read +1.00, +1.52 and -3.10 % at the corners and -0.83 to +4.18 % over the samples (sample 6 moved by +1 % and sample 9 by -2.1 %, as the isolation switches' discharge changed). The corners then need the P4 figures raised and the samples need them lowered, so no stack meets both, and the stack is back at 2.1 um for the corner row. ref_ratio_p4_mismatch stays listed.
 
@@ -272,7 +272,7 @@ The VREF and VDD decap cell had six 10 by 10 um fingers, whose channel RC (about
 
 ## Power over the limit (open)
 
-The power bench read 1.117 mW at tt (0.871 mW from VDD, 0.247 mW from VREF) against 0.8 mW, up from milestone 1's 0.73 mW. Debug copies of the bench with an ammeter in each block's VDD (five conversions at tt, first discarded) split it:
+The power bench read 1.117 mW at tt (0.871 mW from VDD, 0.247 mW from VREF) against 0.8 mW, up from milestone 1's 0.73 mW. Debug copies of the bench with an ammeter in each block's VDD (five conversions at tt, first discarded, schematic with the array extracted, not committed) split it:
 
 | Block | mW before | mW after the changes below |
 |---|---|---|

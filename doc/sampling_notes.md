@@ -59,7 +59,7 @@ At both corners the near-Nyquist error is no larger than the slow one, and the r
 
 ## Results on the milestone 2 cells
 
-`make sampling` at tt and ss_cold on the final cells of milestone 2 (bootstrapped isolation switches, mirrored REF side, DRV from iso_pre, SIG-DAC array from its merged extraction, everything else schematic), with the residue read as CLKC starts the P1 compare:
+`make sampling` at tt and ss_cold at commit 1f8d8b1 (bootstrapped isolation switches, mirrored REF side, DRV from iso_pre, SIG-DAC array from its merged extraction, everything else schematic), with the residue read as CLKC starts the P1 compare. The later latch-drain, ckdis and ISOB changes were not run through this bench:
 
 | Figure | tt, bin 480 | tt, bin 32 | ss_cold, bin 480 | ss_cold, bin 32 |
 |---|---|---|---|---|
