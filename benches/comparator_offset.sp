@@ -305,8 +305,9 @@ dowhile set_number le 2
     * estimates the trip. Until the trip is bracketed, the trial steps 15 %
     * of the way and 0.4 mV beyond the estimate, so that it lands on the far
     * side, and the step doubles with every trial that lands on the same side
-    * as the one before. The latch drain acts after the imbalance is read, so
-    * the estimate can miss by a millivolt or more. Inside a bracket the estimate is
+    * as the one before, up to 40 mV from the start. The latch drain acts after
+    * the imbalance is read, so the estimate can miss by a millivolt or more.
+    * Inside a bracket the estimate is
     * kept a sixth of the bracket, and at least 0.38 mV, from either bound, so
     * that a trial next to a bound can close the bracket at once. Brackets
     * narrower than 0.76 mV are halved.
