@@ -66,8 +66,10 @@ signoff: deps netlists layout
 	done
 
 # LONGER SWEEPS, results recorded in doc/
+# with the two held inputs of codes_held, whose row runs at ss_cold alone
 corners: netlists layout
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_codes32 --corner $$corner --samples 0 -j 4 --out build/corners/$$corner; done
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/sar7.toml dc_held --corner $$corner --samples 0 -j 2 --out build/corners/held_$$corner; done
 
 # Near-Nyquist bin first, then the slow reference; about 6 minutes each
 sampling: netlists layout

@@ -144,8 +144,38 @@ def bad_cases():
     }
 
 
+# HELD-INPUT RUNS
+
+HELD_COUNT = 20
+HELD_NAMES = NAMES + INPUT_NAMES + ["v(xdut.vcm)"]
+
+
+# VCM falls by 1 mV a conversion from 605 mV, read 9 ns after each P0 rise.
+def held_run(x, codes, vdd=1.62, positions=None):
+    columns = with_positions(logic_run([ideal_registers(code + 0.5) for code in codes], vdd=vdd, p0_high_at_start=True),
+                             positions or [x] * len(codes))
+    columns["v(xdut.vcm)"] = 0.605 - 0.001 * (columns["time"] - 9e-9) / PERIOD
+    return columns
+
+
+def held_cases():
+    # ideal code 120; an early 125 is not scored, the later 122s are
+    high = [120] * 3 + [125] + [120] * 9 + [121, 122, 121, 122, 122, 121, 121]
+    # ideal code 7; the scored codes read 6 and 5
+    low = [7] * 11 + [6, 6, 5, 6, 6, 6, 6, 6, 6]
+    moved = [120.975] * 12 + [121.3] + [120.975] * 7
+    return {
+        "held_high.txt": wrdata_text(held_run(120.975, high), HELD_NAMES),
+        "held_low.txt": wrdata_text(held_run(7.025, low, vdd=1.8), HELD_NAMES),
+        "held_moved.txt": wrdata_text(held_run(120.975, high, positions=moved), HELD_NAMES),
+        "held_short.txt": wrdata_text(held_run(120.975, high[:19]), HELD_NAMES),
+        "held_no_vcm.txt": wrdata_text(held_run(120.975, high), NAMES + INPUT_NAMES),
+        "held_no_inputs.txt": wrdata_text(held_run(120.975, high), NAMES + ["v(xdut.vcm)"]),
+    }
+
+
 def all_cases():
-    return {**good_cases(), **bad_cases()}
+    return {**good_cases(), **bad_cases(), **held_cases()}
 
 
 def main(directory=CASES):

@@ -130,7 +130,7 @@ Longer runs, outside CI, each with its results recorded in doc/:
 | make sine | 128 coherent samples near Nyquist on the transistors, in sixteen chunks, at tt and ss_cold (use -j8) |
 | make crossings | each block's shortest bench and the top chunk of the 32-input set at the four crossings of `crossings/sar7_crossings.toml` (use -j4), results in doc/crossings.md |
 | make mismatch | the ratio bench over 30 fixed seeds at tt, results in doc/mismatch.md |
-| make corners | the 32-input set at the three corners |
+| make corners | the 32-input set and the two held inputs of codes_held at the three corners |
 | make sampling | the whole sampler with a near-Nyquist and a slow sine |
 | make layout-png | doc/sigdac_array.png from the built GDS |
 
