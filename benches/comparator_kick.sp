@@ -60,6 +60,10 @@ xrln2 low_n en2 rstb qln2 vdd_pin 0 dreg
 xrln3 low_n en3 rstb qln3 vdd_pin 0 dreg
 xrln4 low_n en4 rstb qln4 vdd_pin 0 dreg
 
+* VCM CHARGE RETURN
+* last, so that the fixed seeds' mismatch draws stay on the same devices
+xvcmr vcm smp isob vref_pin 0 vcm_replenish
+
 * INPUTS
 * One differential input a conversion. Each changes just after track begins,
 * so it has settled on the top plates long before sampling ends. The first

@@ -78,6 +78,10 @@ xrln2 low_n en2 rstb qln2 vdd_pin 0 dreg
 xrln3 low_n en3 rstb qln3 vdd_pin 0 dreg
 xrln4 low_n en4 rstb qln4 vdd_pin 0 dreg
 
+* VCM CHARGE RETURN
+* last, so that the fixed seeds' mismatch draws stay on the same devices
+xvcmr vcm smp isob vref_pin 0 vcm_replenish
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -74,9 +74,10 @@ xs1b iso_pre S1B VDD VSS pl_inv x=4
 * Routes across the macro, at about 0.15 fF/um: ISO reaches four bootstrapped
 * switches, DRV and DRVB the B2/A3 gate logic of both sides, CLKC the four
 * comparator tails, SMP the four sampling-type switches and the B2/A3 input
-* switches, the steps the REF-DAC drivers. ISOB goes no further than xsisob.
+* switches and the VCM charge return, the steps the REF-DAC drivers. ISOB
+* reaches xsisob and the VCM charge return, about 100 um away.
 cwire_iso ISO VSS 60f
-cwire_isob ISOB VSS 5f
+cwire_isob ISOB VSS 20f
 cwire_clkc CLKC VSS 45f
 cwire_smp SMP VSS 60f
 cwire_smpb SMPB VSS 40f

@@ -4,6 +4,7 @@
 .include "cmp_isolation.spice"
 .include "refdac.spice"
 .include "vcm_divider.spice"
+.include "vcm_replenish.spice"
 .include "mid_reference.spice"
 .include "comparator.spice"
 .include "dreg.spice"
@@ -88,4 +89,9 @@ xdref3 VREF VSS decap
 xdref4 VREF VSS decap
 xddd1 VDD VSS decap
 xddd2 VDD VSS decap
+
+* VCM CHARGE RETURN
+* Last in the netlist, so that the fixed seeds' mismatch draws of the blocks
+* above stay on the same devices.
+xvcmr VCM SMP ISOB VREF VSS vcm_replenish
 .ends sar7

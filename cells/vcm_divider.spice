@@ -1,11 +1,8 @@
 .subckt vcm_divider VREF VCM VSS
 * DIVIDER
-* About 2 x 10k of poly, 60 uA from VREF. Every reset of a REF-DAC top plate
-* returns it to VCM from a level that the isolation switch and the kicks have
-* pulled about 9 mV low, which draws 2 uA on average at 30 MS/s. The top leg is
-* short by about 2.5 %, which puts the REF common mode at the compares near the
-* SIG common mode.
-xrtop VREF VCM VSS sky130_fd_pr__res_high_po w=0.35 l=10.72
+* About 2 x 10k of poly, 60 uA from VREF. The resets draw about 3 uA from VCM,
+* a little over half of which vcm_replenish returns, so the legs are equal.
+xrtop VREF VCM VSS sky130_fd_pr__res_high_po w=0.35 l=11
 xrbot VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11
 
 * DECOUPLING

@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - M2
      - The four-input comparator's threshold moves with any common-mode difference between its SIG and REF pairs, by about 1.3 LSB at the P3 step for 8 mV at ss_cold.
      - Loses margin
-     - REF reset through a copy of the sampling switch, mirrored isolation, input pairs at W/L 6, VCM divider set for the load of the REF resets.
+     - REF reset through a copy of the sampling switch, mirrored isolation, input pairs at W/L 6, the resets' charge draw from VCM returned from VREF each conversion.
      - ``cm_check`` (cm_difference_mv) at every corner
    * - M3
      - The decision bench sat each comparator alone on 10 kohm with an ideal clock, and the offset bench held its top plates with ideal switches, so both read optimistic figures.
@@ -132,3 +132,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Loses margin, breaks codes_corners
      - M1 for the dead zone. The sub-LSB errors are tracked by the DC gain and offset fit of the DC benches and by the transistor sine run.
      - ``make sine`` at tt and ss_cold, outside CI
+   * - V1
+     - With an input held, the resets' charge draw pulls VCM 12 mV low, and x = 120.975 reads 122 at ss_cold.
+     - Breaks codes_corners
+     - A MIM charged from VREF returns the draw each conversion.
+     - ``dc_held`` (codes_held)

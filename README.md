@@ -9,11 +9,11 @@ SAR7 is a 7-bit, 30 MS/s differential SAR ADC hard macro on SKY130 for the baseb
                    ├─ TOPN ─ iso ─ CMPN ┘             │                 │  (4 x 4)    └─ Q[15:0]
  VINN ─ bootstrap ─┘                                  ├─ CMP_LOW  (-s) ─┘
  VCM ─ bootstrap ─ RTOPP/RTOPN (REF-DAC) ─ iso ─ REFP/REFN ─┴─ dummy comparator
- VCM divider ─ VCM (REF and bus resets), MID hold node (CMP_MID's REF gates)
+ VCM divider and charge return ─ VCM (REF and bus resets), MID hold node (CMP_MID's REF gates)
  P0..P4 ─ phase logic ─ CLKC, SMP, RST, ISO, DRV, EN1..EN4, REF-DAC steps
 ```
 
-The REF side mirrors the SIG side. The REF-DAC top plates are reset to VCM through copies of the sampling switch and reach the REF gates through the same bootstrapped isolation cell, and each REF bus carries three firing gate sets (two comparators' REF pairs and a clocked dummy), as each SIG bus does. The comparators' kicks and the switches' pedestals then land on both sides alike. The SIG-DAC array is drawn in Magic in common centroid and is simulated from its extraction in every converter bench. The real-number model, the SystemVerilog encoder and the datasheet are not built yet and stand in `signoff/pending`.
+The REF side mirrors the SIG side. The REF-DAC top plates are reset to VCM through copies of the sampling switch and reach the REF gates through the same bootstrapped isolation cell, and each REF bus carries three firing gate sets (two comparators' REF pairs and a clocked dummy), as each SIG bus does. The comparators' kicks and the switches' pedestals then land on both sides alike. The charge that the REF resets take from VCM each conversion is returned from VREF by a switched MIM, so VCM holds its level in continuous operation. The SIG-DAC array is drawn in Magic in common centroid and is simulated from its extraction in every converter bench. The real-number model, the SystemVerilog encoder and the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Blocks
 
@@ -27,6 +27,7 @@ One block a file, in `cells/`. The three generated netlists come from `sar7/arra
 | cmp_isolation | TOPP TOPN CMPP CMPN VCM ISO RST RSTB VDD VSS | two bootstrapped isolation switches and the VCM reset of the buses; one on the SIG side, one on the REF side |
 | refdac | REFP REFN S20 S20B S8 S8B S3 S3B S1 S1B VREF VDD VSS | threshold DAC of 148 units a side with estimated wire loads (generated) |
 | vcm_divider | VREF VCM VSS | 2 x 10k poly divider with 10 pF of MIM |
+| vcm_replenish | VCM SMP ISOB VREF VSS | 88 fF of MIM charged to VREF in hold and emptied into VCM in track |
 | mid_reference | MID VCM RST RSTB VDD VSS | 2 pF hold node for CMP_MID's REF gates, reset to VCM |
 | comparator | INP INN REFP REFN CLK OUTP OUTN VDD VSS | StrongARM with SIG and REF pairs at W/L 6, delayed latch drain with a fast release, low-threshold output inverters |
 | dreg | D EN RSTB Q VDD VSS | set-only dynamic register |

@@ -82,7 +82,7 @@ dc_codes32 at ss_cold read 22 for the ideal codes 16 and 20 (chunk 0), and 105 f
 With the REF-DAC top plates reset through copies of the sampling switch, VCM from a 2 x 30k divider fell from 0.600 to 0.547 V over eight conversions at tt and was still falling (debug deck of nine conversions with VCM probed).
 
 - A bootstrapped switch draws its boost charge from the node its boot capacitor follows, and in the REF reset that charge comes back from VCM. The isolation switches and the comparator kicks also pull both REF top plates about 9 mV low during a conversion, and the next reset restores them from VCM. Together that is about 2 uA at 30 MS/s.
-- Fix: the divider is 2 x 10k (60 uA from VREF) with 10 pF of MIM, and its top leg is shorter, so that the REF common mode at the compares sits near the SIG common mode. The remaining difference is the common_mode row (README).
+- Fix: the divider is 2 x 10k (60 uA from VREF) with 10 pF of MIM, and its top leg is shorter, so that the REF common mode at the compares sits near the SIG common mode. The remaining difference is the common_mode row (README). The short top leg was later replaced by a return of the resets' charge from VREF, with equal legs ("Codes moved as VCM settled under load").
 
 ## Hand-over gap at ff_hot once junctions and wires were added
 
@@ -290,3 +290,42 @@ The power bench read 1.117 mW at tt (0.871 mW from VDD, 0.247 mW from VREF) agai
 - Not kept: a 12/0.15 tail with the CLKC buffer at x=6 (another 31 uW) raised cm_check at ss_cold by 11 % and moved paired P4 offsets by up to 1.73 mV; smaller DA/DB resets (10 uW) raised the net kick by 6 %; ISOB and RST buffers at x=2 brought the ff_hot hand-over gap to 110 ps and the P4 threshold to -2.99 % at ff_hot; a ckdis inverter of 4/2 left 0.38 % of P4 margin at ss_cold.
 - The buffers of ISO, SMP, S20 and DRV are not oversized: their fanouts are about 10, 25, 8 and 11, and most of their power goes into real gates and 665 fF of estimated wire. The 2 x 10k VCM divider stays, because a larger resistance makes both the loaded drop and the VCM drift of cm_check larger.
 - What remains lies in the architecture: the clock generators of the eight bootstrapped switches (each pair on one clock could share one), the dummy comparator (0.08 mW before the drain fix), the CLKC load of four 24 um tails, and the DACs' own charge from VREF.
+
+## Codes moved as VCM settled under load
+
+With one input held from the operating point, x = 120.975 read 121 through conversion 13 and 122 from conversion 14 on at ss_cold, an error of 2 against the 1.5 LSB of codes_corners (`dc_held`, row codes_held, `signoff sim`, schematic with the SIG-DAC array extracted). VCM near the P1 compare fell from 598 mV in conversion 1 to 586 mV by conversion 19 and took the 121/122 edge with it. The DC benches score conversions 1 to 8, when VCM is still 2 to 12 mV above its loaded level, and none of their inputs lies within a few hundredths of an LSB below x = 121.
+
+- Cause. A debug copy of the converter with an ammeter in every VCM branch (x = 120.975 held through 20 conversions, schematic with the array extracted, not committed) read the charge that VCM delivers each conversion once it has settled: 80, 81 and 97 fC into the REF reset switches at ss_cold, tt and ff_hot, 5 to 7 fC into the SIG bus resets and 8 to 10 fC into the REF bus resets, 93 to 109 fC in all. The REF reset switches draw their boost charge from VCM, and each reset restores the REF top plates, which the REF isolation switches' boost has pulled down during the conversion, from VCM. The SIG side loses the same charge to its isolation switches but takes it back from the input. About 3 uA through the divider's 5 kohm left VCM 12 to 14 mV under its idle level, and at the compares the SIG common mode sat 10 to 12 mV above the REF one at P2 to P4 (12.0 mV at the P3 compare at ss_cold), which steepens the transfer at the ends. The divider's short top leg had offset only part of this.
+- Fix. `vcm_replenish` returns a little over half of that charge: a 6.5 um MIM (about 88 fF) is charged to VREF while the converter holds and emptied into VCM in track, through 2 um switches on ISOB and SMP, which never overlap. The divider legs are now equal. With x = 120.975 held, VCM near the P1 compare reads 594.5 mV in conversion 1 and 592.8 mV in conversion 19 at ss_cold, 594.0 and 591.4 mV at tt, 591.9 and 588.7 mV at ff_hot, and both held inputs read an error of 1 at each corner. x = 121.2 reads 121 and x = 6.8 reads 6 at the three corners, so both outer edges lie over 0.2 LSB from the inputs where an error of 2 would begin (`signoff sim signoff/sar7.toml dc_held` at each corner, schematic with the array extracted).
+- The return raised the P4 threshold of the mismatch samples by about 0.35 % (sample 6 from 3.03 to 3.37 % with the old offset stack), because the REF pairs now sit nearer the SIG pairs' common mode. The REF offset stack went from 2.1 to 2.085 um MIMs (0.102 to 0.101 u), which lowered every P4 figure by about 0.13 %.
+
+The return's supply and switch size were chosen on a debug copy, holding x = 120.975 through 20 conversions at the three corners. The table gives VCM near the P1 compare of conversion 19 and SIG less REF common mode at the P1 to P4 compares of that conversion (mV).
+
+| Return | tt: VCM, P1 to P4 | ss_cold: VCM, P1 to P4 | ff_hot: VCM, P1 to P4 |
+|---|---|---|---|
+| none, divider top leg short by 2.5 % | 587.4; 7.0, 10.3, 8.0, 8.0 | 586.7; 5.8, 11.6, 12.0, 11.9 | 586.1; 0.0, 7.6, 7.5, 5.4 |
+| 5.0 um MIM charged to VDD, 1 um switches | 593.4; 0.9, 4.3, 2.2, 2.2 | 592.8; -0.4, 5.4, 5.9, 5.9 | 591.0; -4.9, 2.8, 2.6, 0.7 |
+| 6.3 um MIM charged to VDD, 1 um switches | 600.2; -5.8, -2.4, -4.1, -4.2 | 596.0; -3.5, 2.4, 2.8, 2.8 | 597.6; -11.0, -3.3, -3.5, -5.3 |
+| 7.9 um MIM charged to VREF, 0.42 um switches | not run | 583.3; 8.9, 14.7, 15.2, 15.1 | not run |
+| 5.7 um MIM charged to VREF, 2 um switches | 589.2; 5.0, 8.4, 6.1, 6.1 | 590.1; 2.0, 8.1, 8.5, 8.5 | 586.3; -0.5, 7.1, 6.7, 4.9 |
+| 7.2 um MIM charged to VREF, 2 um switches | 593.8; 0.5, 3.9, 1.8, 1.8 | 595.3; -3.1, 3.0, 3.4, 3.4 | 590.0; -3.9, 3.7, 3.5, 1.6 |
+| 7.9 um MIM charged to VREF, 2 um switches | 596.2; -1.9, 1.5, -0.4, -0.4 | 598.2; -6.0, 0.2, 0.6, 0.6 | 592.0; -5.9, 1.8, 1.6, -0.3 |
+
+- A return charged to VDD grows with VDD, so a size that suits tt gives too much at ff_hot and too little at ss_cold. Charged to VREF, it grows with the MIM corner instead, as the REF top plates do, and one size suits the three corners.
+- With 0.42 um switches the store did not settle within a phase at ss_cold, where the dump nfet has about 1 V of gate drive from VCM and the pfet from VREF little more. VCM then fell further than with no return, because the divider had lost its short leg, and x = 120.975 read 122 from conversion 5.
+- A larger return moves the P3 and P4 compares toward zero but the P1 compares below it.
+
+The size was then set on the sign-off rows that the return moves, each through `signoff sim` (schematic with the array extracted; dac_ratio at tt over the 10 samples and at each corner, cm_check and comparator_kick at each corner, dc_held at ss_cold). Before is the clean-clone CI run of the circuit without the return.
+
+| Return, offset stack | common_mode tt, ss_cold, ff_hot (mV) | ref_ratio_p4_mismatch, largest (%) | ref_ratio_p4 tt, ss_cold, ff_hot (%) | Kept |
+|---|---|---|---|---|
+| none, 2.1 um (before) | 6.96, 4.30, 8.12 | 3.03 | 1.56, 2.09, -2.35 | |
+| 7.2 um, 2.1 um | 6.38, 4.25, 7.23 | 3.39 | not read | no: comparator_wrong_decisions 1 at ss_cold |
+| 5.7 um, 2.1 um | 4.44, 4.77, 5.43 | 3.37 | not read | no: both listed misses worse by over a tenth at ss_cold and P4 |
+| 6.1 um, 2.1 um | 4.88, 4.06, 5.87 | 3.37 | 1.68 at tt | no: P4 worse by over a tenth |
+| 6.3 um, 2.1 um | 5.14, 3.69, 6.10 | 3.38 | 1.68 at tt | no: P4 worse by over a tenth |
+| 6.3 um, 2.085 um | 5.14, 3.69, 6.10 | 3.24 | 1.54, 2.16, -2.75 | no |
+| 6.5 um, 2.085 um | 5.40, 3.30, 6.34 | 3.24 | 1.54, 2.16, -2.75 | yes |
+
+- The 7.2 um and 5.7 um rows are whole `signoff run`s. With 7.2 um the kick bench's P1 case at +0.90 V_u in conversion 6 was decided below its threshold at ss_cold: the SIG less REF common mode at that edge read -0.2 mV, against +5.6 mV without the return. Its power row read 0.981 mW. The 5.7 um run kept every met row.
+- 6.5 um leaves the smallest common-mode difference at ss_cold, where codes_corners is tightest, and keeps every comparator_kick decision right: net kick 26.34, 35.20 and 32.38 mV and 1 V_u decision 0.651, 1.041 and 0.506 ns at tt, ss_cold and ff_hot.
