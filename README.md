@@ -35,7 +35,7 @@ One block a file, in `cells/`. The three generated netlists come from `sar7/arra
 | phase_logic | P0..P4, CLKC, SMP, SMPB, RST, RSTB, ISO, ISOB, DRV, DRVB, EN1..EN4, REF-DAC steps | hand-over sequencing from own transistor gates with junction areas and wire loads |
 | sar7 | VINP VINN VREF VDD VSS P0..P4 Q0..Q15 | top level |
 
-Register Q[4(i-1)+j] belongs to cycle i. j = 0 is CMP_HIGH above +s, j = 1 and 2 are CMP_MID above and below zero, and j = 3 is CMP_LOW below -s. Registers of cycles 1 to 3 drive the SIG-DAC. `sar7/codes.py` turns the sixteen register states into the raw sum and the code, and flags a non-complementary error whenever DREG1 equals DREG2.
+Register Q[4(i-1)+j] belongs to cycle i. j = 0 is CMP_HIGH above +s, j = 1 and 2 are CMP_MID above and below zero, and j = 3 is CMP_LOW below -s. Registers of cycles 1 to 3 drive the SIG-DAC. `sar7/codes.py` turns the sixteen register states into the raw sum and the code, and flags a non-complementary error whenever DREG1 equals DREG2. Q[15:0] holds a conversion's registers from the end of P4 until P0 rises, when the registers are reset, so Q read during track shows cleared registers. The benches read Q 0.2 ns before P0 rises and load each output with one sky130_fd_sc_hd__inv_1.
 
 The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's device generators (doc/layout_notes.md). Its DRC, LVS and extraction run in `signoff/sigdac.toml`. The converter benches simulate `build/layout/sigdac_array.pex.spice`, which `make layout` extracts with Magic from the flattened array with its parallel fingers merged (`layout/sigdac_extract.tcl`, `sar7/pex.py`); signoff checks it against the schematic and its own extraction.
 
@@ -43,7 +43,7 @@ The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's devi
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 12418db (the full `signoff run signoff/sar7.toml`, KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The later commits change only the README, doc/ and the reasons in `signoff/pending`. An earlier clean-clone run of commit c69d4de, with the same circuit and benches, read the same figures except a net kick of 29.21 mV at tt. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. The run ended SIGNOFF OPEN for sar7 (every failing item is listed in `signoff/pending`) and SIGNOFF PASS for sigdac.
+Figures from `.ci/run` on a clean clone of commit 12418db (the full `signoff run signoff/sar7.toml`, KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The later commits change only the README, doc/ and the reasons in `signoff/pending`. An earlier clean-clone run of commit c69d4de, with the same circuit and benches, read the same figures except a net kick of 29.21 mV at tt. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. The ideal code is floor((VINP - VINN + VREF) / LSB), clipped to 0 to 127, as the benches compute it. The run ended SIGNOFF OPEN for sar7 (every failing item is listed in `signoff/pending`) and SIGNOFF PASS for sigdac.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ A transistor sine record, `make -j8 sine` at commit dcd7b95 (128 coherent sample
 | residual rms, largest residual | 0.344, 0.739 LSB | 0.306, 0.576 LSB |
 | fitted amplitude, offset | 60.93, +0.03 LSB | 60.82, +0.01 LSB |
 
-Milestone 1's converter read about 39.4 dB at tt and 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB on the same kind of record; no residual now exceeds 0.74 LSB. This is a transistor run outside CI and not the model's sndr_nyquist row, which stays unbuilt. It was not rerun on the present cells, which differ from that commit by DRV starting from iso_pre, the comparator's fast latch-drain release, the 4 um ckdis pull-down of the bootstrapped switch and the ISOB wire estimate.
+Milestone 1's converter read about 39.4 dB at tt and 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB on the same kind of record; no residual of that record exceeds 0.74 LSB. This is a transistor run outside CI and not the model's sndr_nyquist row, which stays unbuilt. It was not rerun on the present cells, which differ from that commit by DRV starting from iso_pre, the comparator's fast latch-drain release, the 4 um ckdis pull-down of the bootstrapped switch and the ISOB wire estimate.
 
 The codes that miss by one LSB are single inputs within a few tenths of an LSB of a code edge (for example x = 121.45 reads 122 at every corner). The missed own rows are listed with their causes and attempts in `signoff/pending`, and doc/design_notes.md keeps each failure met on the way with its cause and fix. The crossings and the 30-seed mismatch run are in doc/crossings.md and doc/mismatch.md.
 
@@ -123,6 +123,22 @@ make test         # pytest, then signoff run on each configuration in signoff/
 ```
 
 Both install the Python packages they need (pytest, numpy) and build the generated netlists and the array's GDS. `CORNER` and `CHUNK` select another run of the main job, for example `make convert CORNER=ss_cold CHUNK=3`. `.ci/run` runs `make test` on a clean clone and prints `signoff/pending`.
+
+### Timing
+
+Each conversion is 33.33 ns (30 MS/s). The benches drive P0 to P4 with 100 ps edges through 50 ohm.
+
+| Phase | High from | High for |
+|---|---|---|
+| P0 (track) | 0 ns | 7.33 ns |
+| P1 | 9.33 ns | 3 ns |
+| P2 | 15.33 ns | 3 ns |
+| P3 | 21.33 ns | 3 ns |
+| P4 | 27.33 ns | 3 ns |
+
+The gaps are needed. CLKC is P1 | P2 | P3 | P4, so the comparators reset only between phases, and the switch hand-over and the REF-DAC's first step of 32 units settle in the 2 ns between P0 and P1.
+
+VCM comes from a divider of about 5 kohm (Thevenin) with 10 pF of MIM, a time constant of about 50 ns, and of about 90 ns in track, when VCM also charges the 5.9 pF of REF top plates and the 2 pF MID hold node (both computed from the cell values). The first conversions after VDD and VREF come up read wrong, by 2 LSB or more, while VCM settles. The codes hold once the supplies have been steady for about 0.5 us; no start-up run has been made.
 
 Longer runs, outside CI, each with its results recorded in doc/:
 
