@@ -43,34 +43,36 @@ The SIG-DAC array is `layout/sigdac_array.tcl`, a Magic script on the kit's devi
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 12418db (the full `signoff run signoff/sar7.toml`, KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The later commits change only the README, doc/ and the reasons in `signoff/pending`. An earlier clean-clone run of commit c69d4de, with the same circuit and benches, read the same figures except a net kick of 29.21 mV at tt. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. The ideal code is floor((VINP - VINN + VREF) / LSB), clipped to 0 to 127, as the benches compute it. The run ended SIGNOFF OPEN for sar7 (every failing item is listed in `signoff/pending`) and SIGNOFF PASS for sigdac.
+Figures from `.ci/run` on a clean clone of commit a5b9796 (the full `signoff run signoff/sar7.toml`, KLU, fixed seeds), with the SIG-DAC array from its merged extraction in every converter bench and every other block as schematic. The later commits change only the README, doc/ and the reasons in `signoff/pending`. The largest code error is taken over all inputs of a row at that corner. Offsets are untrimmed and codes are compared with ideal without gain or offset correction. The ideal code is floor((VINP - VINN + VREF) / LSB), clipped to 0 to 127, as the benches compute it. The run ended SIGNOFF OPEN for sar7 (every failing item is listed in `signoff/pending`) and SIGNOFF PASS for sigdac.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | codes_typical: largest code error, 64 DC inputs | 1 LSB | 1 | | | met |
 | codes_corners: largest code error, 32 DC inputs, array extracted | 1.5 LSB | 1 | 1 | 1 | met |
 | metastable_code: input 0.2 mV from the CMP_MID threshold | 2 LSB | 1 | 1 | 1 | met, undecided band 0 |
-| offset_sigma_cmp_low, mid, high (P4 step, CMP_MID at P3, 30 samples) | 6 mV | 4.32, 4.67, 5.18 | | | met, with a thin margin for CMP_HIGH (see below) |
-| power_typical | 0.8 mW | 0.977 | | | missed; the 0.5 mW stretch row is missed too |
+| offset_sigma_cmp_low, mid, high (P4 step, CMP_MID at P3, 30 samples) | 6 mV | 4.32, 4.67, 5.17 | | | met, with a thin margin for CMP_HIGH (see below) |
+| power_typical | 0.8 mW | 0.980 | | | missed; the 0.5 mW stretch row is missed too |
 | sndr_nyquist, model_agreement, encoder rows | | | | | not built |
 | forced NCE in each of P1 to P4: code error, misses | 1 LSB, 0 | 0, 0 | 0, 0 | 0, 0 | met (own rows) |
-| hand-over gap at the switch gates | 100 ps | 219 | 343 | 196 | met (own row) |
-| sampled gain against the SIG-DAC unit | ±0.8 % | +0.50 | +0.09 | +0.60 | met (own row) |
-| REF-DAC threshold against SIG-DAC units, P1 / P2 / P3 / P4 | ±10, ±3 % | -0.6 / 0.2 / 1.5 / 1.6 | 0.9 / 0.7 / 1.1 / 2.1 | -1.6 / 0.2 / 0.0 / -2.3 | met (own rows) |
+| hand-over gap at the switch gates | 100 ps | 218 | 341 | 195 | met (own row) |
+| sampled gain against the SIG-DAC unit | ±0.8 % | +0.49 | +0.09 | +0.57 | met (own row) |
+| REF-DAC threshold against SIG-DAC units, P1 / P2 / P3 / P4 | ±10, ±3 % | -0.6 / 0.2 / 1.5 / 1.5 | 1.0 / 0.7 / 1.1 / 2.2 | -1.6 / 0.1 / -0.1 / -2.8 | met (own rows) |
 | bootstrapped switch resistance, 0.1 to 1.1 V | 80 ohm | 66.6 | 72.0 | 76.9 | met (own row) |
 | hold droop over 25 ns | 0.9 mV | 0.001 | 0.000 | 0.447 | met (own row) |
 | switch stress, largest Vgs, Vgd or Vds over VDD | 1.0 | 1.056 | 1.079 | 1.089 | missed (own row) |
-| SIG less REF common mode at a compare edge | 3 mV | 6.96 | 4.30 | 8.12 | missed (own row) |
-| comparator decision, 1 V_u | 1 ns | 0.651 | 1.039 | 0.505 | missed at ss_cold (own row) |
+| SIG less REF common mode at a compare edge | 3 mV | 5.40 | 3.30 | 6.34 | missed (own row) |
+| comparator decision, 1 V_u | 1 ns | 0.651 | 1.041 | 0.506 | missed at ss_cold (own row) |
 | comparator wrong decisions | 0 | 0 | 0 | 0 | met (own row) |
-| net kick at a trip, SIG less REF | 15 mV | 29.2 | 35.2 | 32.2 | missed (own row) |
-| offset sigma at the P1 step, low and high (30 samples) | 6 mV | 6.76, 8.42 | | | missed (own rows); every search closed |
+| net kick at a trip, SIG less REF | 15 mV | 26.3 | 35.2 | 32.4 | missed (own row) |
+| offset sigma at the P1 step, low and high (30 samples) | 6 mV | 6.80, 8.43 | | | missed (own rows); every search closed |
+| codes with one input held 20 conversions, x = 7.025 and 120.975, conversions 10 to 19 | 1.5 LSB | 1 | 1 | 1 | met (own row at ss_cold; tt and ff_hot from `signoff sim` of dc_held at commit d78a371, as `make corners` runs it, outside CI) |
 | codes with mismatch, top chunk of the 32-input set, 5 samples | 1.5 LSB | 1 | | | met (own row) |
-| sampled gain and REF ratios P2, P3 with mismatch, 10 samples | ±0.8, ±3 % | 0.45 to 0.61; P2 -0.13 to 0.88; P3 0.57 to 1.91 | | | met (own rows) |
-| REF ratio P4 with mismatch, 10 samples | ±3 % | -0.91 to 3.03 | | | missed in 1 sample (own row) |
+| sampled gain and REF ratios P2, P3 with mismatch, 10 samples | ±0.8, ±3 % | 0.47 to 0.61; P2 -0.15 to 0.91; P3 0.69 to 1.97 | | | met (own rows) |
+| REF ratio P4 with mismatch, 10 samples | ±3 % | -0.39 to 3.24 | | | missed in 2 samples (own row) |
 
 - The kick bench now wires DRV and DRVB to the SIG-DAC logic as the converter does. It had fed them ISO and ISOB, which hid a wrong P1 decision at ss_cold and placed its kick case at +8.9 V_u there. The B2/A3 drivers now start from iso_pre, in step with ISO, which removed the wrong decision and brought the common mode at ss_cold from 9.7 to 4.3 mV (doc/design_notes.md, "Kick bench drove the SIG-DAC logic from ISO").
-- The power row fell from 1.117 to 0.977 mW, mostly because the comparator's latch drain is now released in 170 ps when CLK falls, where it conducted against the resets for 0.55 ns (doc/comparator_notes.md, Power).
+- The resets draw about 100 fC from VCM each conversion. A switched 88 fF MIM now returns a little over half of it from VREF, so VCM stays within 3.3 mV of its first-conversion level in continuous operation. With x = 120.975 held, conversions 14 to 19 had read 122 at ss_cold, an error of 2. The return brought the common mode from 6.96, 4.30 and 8.12 mV to the figures above and the net kick at tt from 29.2 mV, and it raised the P4 ratio of the mismatch samples by about 0.35 %, which a smaller REF offset stack took partly back (doc/design_notes.md, "Codes moved as VCM settled under load"). `signoff sim` of dc_held at tt and ff_hot reads 1 LSB for both held inputs, and x = 121.2 and 6.8 read 121 and 6 at the three corners.
+- The power row fell from 1.117 to 0.977 mW, mostly because the comparator's latch drain is now released in 170 ps when CLK falls, where it conducted against the resets for 0.55 ns (doc/comparator_notes.md, Power), and reads 0.980 mW with the VCM charge return.
 - The fixed seeds' mismatch draws land on devices in netlist order. A parameter added to dreg reassigned them, and on that set CMP_HIGH's P4 offset sigma read 6.64 mV. The comparator's margin on the 6 mV row therefore depends on the draws (doc/design_notes.md, "Mismatch draws reassigned by a subcircuit parameter", and offset_margin in `signoff/pending`).
 
 `signoff run signoff/sigdac.toml` passes on the drawn array: DRC clean in KLayout and Magic, LVS match, and group weights within 0.036 LSB of their units at tt, 0.031 at ss_cold and 0.043 at ff_hot on the extraction (doc/layout_notes.md). The planted faults are caught: a unit wired to the wrong group by LVS, and the boot capacitor's pfet on the wrong phase by the isolation-switch resistance row.
@@ -84,32 +86,33 @@ A transistor sine record, `make -j8 sine` at commit dcd7b95 (128 coherent sample
 | residual rms, largest residual | 0.344, 0.739 LSB | 0.306, 0.576 LSB |
 | fitted amplitude, offset | 60.93, +0.03 LSB | 60.82, +0.01 LSB |
 
-Milestone 1's converter read about 39.4 dB at tt and 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB on the same kind of record; no residual of that record exceeds 0.74 LSB. This is a transistor run outside CI and not the model's sndr_nyquist row, which stays unbuilt. It was not rerun on the present cells, which differ from that commit by DRV starting from iso_pre, the comparator's fast latch-drain release, the 4 um ckdis pull-down of the bootstrapped switch and the ISOB wire estimate.
+Milestone 1's converter read about 39.4 dB at tt and 28 dB at ss_cold with a dead zone from 15.5 to 22 LSB on the same kind of record; no residual of that record exceeds 0.74 LSB. This is a transistor run outside CI and not the model's sndr_nyquist row, which stays unbuilt. It was not rerun on the present cells, which differ from that commit by DRV starting from iso_pre, the comparator's fast latch-drain release, the 4 um ckdis pull-down of the bootstrapped switch, the ISOB wire estimate, and the VCM charge return with its REF offset stack.
 
 The codes that miss by one LSB are single inputs within a few tenths of an LSB of a code edge (for example x = 121.45 reads 122 at every corner). The missed own rows are listed with their causes and attempts in `signoff/pending`, and doc/design_notes.md keeps each failure met on the way with its cause and fix. The crossings and the 30-seed mismatch run are in doc/crossings.md and doc/mismatch.md.
 
 ## Run times
 
-CPU minutes of each bench in `.ci/run` on a clean clone of commit 12418db (empty HOME), one thread a run with the machine's 8 cores all busy, read from each ngspice process every 2 s:
+CPU minutes of each bench in `.ci/run` on a clean clone of commit a5b9796 (empty HOME), one thread a run with the machine's 8 cores all busy, read from each ngspice process every 2 s:
 
 | Bench | Runs | Longest run | CPU minutes |
 |---|---|---|---|
-| comparator_offset | 30 samples at tt | 5.6 min | 74.9 |
-| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 3.6 min | 51.7 |
-| dc_codes64 | 8 chunks at tt | 3.3 min | 24.6 |
-| dac_ratio | 1 a corner, and 10 samples at tt | 1.5 min | 15.7 |
-| metastable | 1 a corner | 4.9 min | 14.5 |
-| comparator_kick | 1 a corner | 2.4 min | 7.1 |
-| power | 1 at tt | 6.3 min | 6.3 |
-| forced_nce | 1 a corner | 1.9 min | 5.6 |
-| handover | 1 a corner | 1.7 min | 4.5 |
-| cm_check | 1 a corner | 1.5 min | 4.2 |
-| sigdac_weights | 1 a corner (signoff/sigdac.toml) | 1.1 min | 3.2 |
-| bootstrap_switch, planted fault | 1 a corner | 0.9 min | 2.4 |
-| bootstrap_switch | 1 a corner | 0.6 min | 1.9 |
-| sum | | | 216.5 |
+| comparator_offset | 30 samples at tt | 3.1 min | 54.7 |
+| dc_codes32 | 4 chunks a corner, and chunk 3 over 5 samples | 2.6 min | 40.5 |
+| dc_codes64 | 8 chunks at tt | 2.7 min | 20.3 |
+| metastable | 1 a corner | 4.0 min | 11.9 |
+| dac_ratio | 1 a corner, and 10 samples at tt | 0.8 min | 9.6 |
+| dc_held | 2 held inputs at ss_cold | 4.8 min | 9.6 |
+| comparator_kick | 1 a corner | 1.8 min | 5.1 |
+| power | 1 at tt | 3.9 min | 3.9 |
+| forced_nce | 1 a corner | 1.3 min | 3.7 |
+| cm_check | 1 a corner | 1.0 min | 2.9 |
+| handover | 1 a corner | 0.9 min | 2.8 |
+| sigdac_weights | 1 a corner (signoff/sigdac.toml) | 0.8 min | 2.5 |
+| bootstrap_switch, planted fault | 1 a corner | 0.4 min | 1.1 |
+| bootstrap_switch | 1 a corner | 0.4 min | 1.1 |
+| sum | | | 169.8 |
 
-The whole of `.ci/run` took 30.2 minutes of wall time and 220 CPU minutes (`time` on `.ci/run`; last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac, exit 0), down from 36 minutes and 260 CPU minutes, against an aim of 30 minutes and a budget of 180 CPU minutes. Two earlier clean-clone runs of nearly the same revision took 31.5 minutes and 231 CPU minutes, and 27.6 minutes and 209 CPU minutes, so the figures vary by about 10 % on this machine. The budget is listed in `signoff/pending` (ci_budget). The operating point now converges without gmin stepping and the offset search takes fewer trials (doc/design_notes.md, "Sign-off run over its CPU budget"). What remains is the device evaluation of about 1,000 transistors at 50 ps steps, about 20 CPU seconds a conversion.
+The whole of `.ci/run` took 23.6 minutes of wall time and 174 CPU minutes (`time` on `.ci/run`; last lines SIGNOFF OPEN for sar7 and SIGNOFF PASS for sigdac, exit 0), against an aim of 30 minutes and a budget of 180 CPU minutes. Three earlier clean-clone runs of nearly the same benches, without dc_held, took 30.2 minutes and 220 CPU minutes, 31.5 and 231, and 27.6 and 209; each bench's runs took about a third less CPU time in this one, so the speed of the machine varies by that much and the budget stays listed in `signoff/pending` (ci_budget). What remains is the device evaluation of about 1,000 transistors at 50 ps steps, about 20 CPU seconds a conversion in the earlier runs (doc/design_notes.md, "Sign-off run over its CPU budget").
 
 ## Set-up and use
 
