@@ -1,6 +1,6 @@
 .subckt vcm_replenish VCM SMP ISOB VREF VSS
 * RETURN CAPACITOR
-* The REF resets and the bus resets take about 95 fC from VCM every conversion.
+* The REF resets and the bus resets take about 100 fC from VCM every conversion.
 * This capacitor, about 88 fF, is charged to VREF while the converter holds and
 * emptied into VCM in track, so it returns 88 fF times VREF - VCM, a little over
 * half of the draw. The rest leaves VCM about 7 mV under VREF/2. A smaller

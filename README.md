@@ -71,7 +71,7 @@ Figures from `.ci/run` on a clean clone of commit a5b9796 (the full `signoff run
 | REF ratio P4 with mismatch, 10 samples | ±3 % | -0.39 to 3.24 | | | missed in 2 samples (own row) |
 
 - The kick bench now wires DRV and DRVB to the SIG-DAC logic as the converter does. It had fed them ISO and ISOB, which hid a wrong P1 decision at ss_cold and placed its kick case at +8.9 V_u there. The B2/A3 drivers now start from iso_pre, in step with ISO, which removed the wrong decision and brought the common mode at ss_cold from 9.7 to 4.3 mV (doc/design_notes.md, "Kick bench drove the SIG-DAC logic from ISO").
-- The resets draw about 100 fC from VCM each conversion. A switched 88 fF MIM now returns a little over half of it from VREF, so VCM stays within 3.3 mV of its first-conversion level in continuous operation. With x = 120.975 held, conversions 14 to 19 had read 122 at ss_cold, an error of 2. The return brought the common mode from 6.96, 4.30 and 8.12 mV to the figures above and the net kick at tt from 29.2 mV, and it raised the P4 ratio of the mismatch samples by about 0.35 %, which a smaller REF offset stack took partly back (doc/design_notes.md, "Codes moved as VCM settled under load"). `signoff sim` of dc_held at tt and ff_hot reads 1 LSB for both held inputs, and x = 121.2 and 6.8 read 121 and 6 at the three corners.
+- The resets draw about 100 fC from VCM each conversion (a debug copy of the converter with an ammeter in every VCM branch, schematic with the array extracted). A switched 88 fF MIM now returns a little over half of it from VREF. With x = 120.975 held from the operating point, conversions 14 to 19 had read 122 at ss_cold, an error of 2, as VCM settled 12 mV low. With the return, VCM near the P1 compare stays within 3.3 mV of its first-conversion level through 19 conversions, both held inputs read an error of 1 at tt, ss_cold and ff_hot, and x = 121.2 and 6.8 read 121 and 6 at the three corners (`signoff sim` of dc_held, schematic with the array extracted). The return brought the common mode from 6.96, 4.30 and 8.12 mV to the figures above and the net kick at tt from 29.2 mV, and it raised the P4 ratio of the mismatch samples by about 0.35 %, which a smaller REF offset stack took partly back (doc/design_notes.md, "Codes moved as VCM settled under load").
 - The power row fell from 1.117 to 0.977 mW, mostly because the comparator's latch drain is now released in 170 ps when CLK falls, where it conducted against the resets for 0.55 ns (doc/comparator_notes.md, Power), and reads 0.980 mW with the VCM charge return.
 - The fixed seeds' mismatch draws land on devices in netlist order. A parameter added to dreg reassigned them, and on that set CMP_HIGH's P4 offset sigma read 6.64 mV. The comparator's margin on the 6 mV row therefore depends on the draws (doc/design_notes.md, "Mismatch draws reassigned by a subcircuit parameter", and offset_margin in `signoff/pending`).
 
@@ -141,7 +141,7 @@ Each conversion is 33.33 ns (30 MS/s). The benches drive P0 to P4 with 100 ps ed
 
 The gaps are needed. CLKC is P1 | P2 | P3 | P4, so the comparators reset only between phases, and the switch hand-over and the REF-DAC's first step of 32 units settle in the 2 ns between P0 and P1.
 
-VCM comes from a divider of about 5 kohm (Thevenin) with 10 pF of MIM, a time constant of about 50 ns, and of about 90 ns in track, when VCM also charges the 5.9 pF of REF top plates and the 2 pF MID hold node (both computed from the cell values). The first conversions after VDD and VREF come up read wrong, by 2 LSB or more, while VCM settles. The codes hold once the supplies have been steady for about 0.5 us; no start-up run has been made.
+VCM comes from a divider of about 5 kohm (Thevenin) with 10 pF of MIM, a time constant of about 50 ns, and of about 90 ns in track, when VCM also charges the 5.9 pF of REF top plates and the 2 pF MID hold node (both computed from the cell values). The first conversions after VDD and VREF come up read wrong while VCM settles. The codes hold once the supplies have been steady for about 0.5 us, five of the longer time constants. This is an estimate from the cell values, because no start-up run has been made.
 
 Longer runs, outside CI, each with its results recorded in doc/:
 

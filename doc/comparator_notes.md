@@ -458,6 +458,22 @@ referred to the SIG input. It is flat from 1 to 100 MHz:
       the comparator, and no tail size changes it.
     - *Action:* none here. The isolation switch is bootstrap_switch in cmp_isolation.
 
+23. **A stronger CLKC driver met the decision row but spent the offset margin.** Run: the whole
+  `signoff run signoff/sar7.toml` on a copy of commit 38a2f8d with the last CLKC inverter of
+  phase_logic at x=12 in place of x=8 (schematic with the array extracted).
+    - *Seen:* the 1 Vu decision read 0.626, 0.983 and 0.487 ns at tt, ss_cold and ff_hot
+      (0.651, 1.041 and 0.506 ns at x=8). The locked P4 offset sigmas rose from 4.32, 4.67 and
+      5.17 mV to 4.80, 5.02 and 5.44 mV, the P4 threshold read +2.82 % at ss_cold against
+      +2.16 %, ref_ratio_p4_mismatch 3.42 % against 3.24 %, the common mode at ff_hot 7.13 mV
+      against 6.34 and the net kick 29.5, 37.5 and 36.2 mV against 26.3, 35.2 and 32.4. The P1
+      offset sigmas fell to 6.58 and 8.15 mV. A `signoff sim` of `comparator_kick` with x=16 and the
+      stage before it at x=4 read 0.952 ns at ss_cold and 34.7 mV of net kick at tt.
+    - *Cause:* the tails turn on faster, which shortens the decision but lets more of the
+      top plates' unequal kick reach the gates before the latch resolves.
+    - *Action:* not kept. CMP_HIGH's P4 sigma is the locked row with the least margin, and it
+      already depends on the draws (design notes, "Mismatch draws reassigned by a subcircuit
+      parameter"). comparator_decision_time stays listed.
+
 ## Open points
 
 - **Decision time and wrong decisions:** `comparator_kick` with the calibration of failure 21,

@@ -299,7 +299,7 @@ With one input held from the operating point, x = 120.975 read 121 through conve
 - Fix. `vcm_replenish` returns a little over half of that charge: a 6.5 um MIM (about 88 fF) is charged to VREF while the converter holds and emptied into VCM in track, through 2 um switches on ISOB and SMP, which never overlap. The divider legs are now equal. With x = 120.975 held, VCM near the P1 compare reads 594.5 mV in conversion 1 and 592.8 mV in conversion 19 at ss_cold, 594.0 and 591.4 mV at tt, 591.9 and 588.7 mV at ff_hot, and both held inputs read an error of 1 at each corner. x = 121.2 reads 121 and x = 6.8 reads 6 at the three corners, so both outer edges lie over 0.2 LSB from the inputs where an error of 2 would begin (`signoff sim signoff/sar7.toml dc_held` at each corner, schematic with the array extracted).
 - The return raised the P4 threshold of the mismatch samples by about 0.35 % (sample 6 from 3.03 to 3.37 % with the old offset stack), because the REF pairs now sit nearer the SIG pairs' common mode. The REF offset stack went from 2.1 to 2.085 um MIMs (0.102 to 0.101 u), which lowered every P4 figure by about 0.13 %.
 
-The return's supply and switch size were chosen on a debug copy, holding x = 120.975 through 20 conversions at the three corners. The table gives VCM near the P1 compare of conversion 19 and SIG less REF common mode at the P1 to P4 compares of that conversion (mV).
+The return's supply and switch size were chosen on the debug copy (schematic with the array extracted, not committed), holding x = 120.975 through 20 conversions at the three corners. The table gives VCM near the P1 compare of conversion 19 and SIG less REF common mode at the P1 to P4 compares of that conversion (mV).
 
 | Return | tt: VCM, P1 to P4 | ss_cold: VCM, P1 to P4 | ff_hot: VCM, P1 to P4 |
 |---|---|---|---|
@@ -327,5 +327,5 @@ The size was then set on the sign-off rows that the return moves, each through `
 | 6.3 um, 2.085 um | 5.14, 3.69, 6.10 | 3.24 | 1.54, 2.16, -2.75 | no |
 | 6.5 um, 2.085 um | 5.40, 3.30, 6.34 | 3.24 | 1.54, 2.16, -2.75 | yes |
 
-- The 7.2 um and 5.7 um rows are whole `signoff run`s. With 7.2 um the kick bench's P1 case at +0.90 V_u in conversion 6 was decided below its threshold at ss_cold: the SIG less REF common mode at that edge read -0.2 mV, against +5.6 mV without the return. Its power row read 0.981 mW. The 5.7 um run kept every met row.
+- The 7.2 um and 5.7 um rows are whole `signoff run`s (schematic with the array extracted). With 7.2 um the kick bench's P1 case at +0.90 V_u in conversion 6 was decided below its threshold at ss_cold: the SIG less REF common mode at that edge read -0.2 mV, against +5.6 mV without the return. Its power row read 0.981 mW. The 5.7 um run kept every met row.
 - 6.5 um leaves the smallest common-mode difference at ss_cold, where codes_corners is tightest, and keeps every comparator_kick decision right: net kick 26.34, 35.20 and 32.38 mV and 1 V_u decision 0.651, 1.041 and 0.506 ns at tt, ss_cold and ff_hot.
